@@ -1,0 +1,51 @@
+# First-cut double tail, sized by hand (doc/sizing/double_tail.md). Hacora's
+# sizing will replace these finger counts once it is built.
+
+set cell double_tail
+set topology double_tail
+set ports {clk inp inn outp outn vdd vss}
+
+# ROWS
+# Bottom to top. A row alternates contact nets and fingers, {leaf gate}, and
+# starts and ends on a contact. A dummy's gate is tied to the rail inside the
+# leaf, and a dummy at the right end is drawn mirrored.
+set rows {
+    nfet_input_1 {rail vss sequence {
+        vss {dummy_n} fn {input_pair_finger_n inp} tn {input_pair_finger_n inn}
+        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn {dummy_n} vss}}
+    nfet_input_2 {rail vss sequence {
+        vss {dummy_n} fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
+        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {dummy_n} vss}}
+    nfet_second {rail vss sequence {
+        vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
+        vss {reset_switch_n clkb} qp {reset_switch_n clkb}
+        vss {stage2_input_n qp} fp {stage2_input_n qp}
+        vss {stage2_input_n fp} outn {latch_half_n outp}
+        vss {latch_half_n outp} outn {stage2_input_n fp}
+        vss {stage2_input_n fn} outp {latch_half_n outn}
+        vss {latch_half_n outn} outp {stage2_input_n fn}
+        vss {stage2_input_n qn} fn {stage2_input_n qn}
+        vss {reset_switch_n clkb} qn {reset_switch_n clkb}
+        vss {tail_n clk} tn {tail_n clk} vss}}
+    pfet_latch {rail vdd sequence {
+        vdd {tail_p clkb} t2 {latch_half_p outp} outn {latch_half_p outp}
+        t2 {latch_half_p outp} outn {latch_half_p outp} t2 {latch_half_p outp}
+        outn {latch_half_p outp} t2 {tail_p clkb}
+        vdd {tail_p clkb} t2 {tail_p clkb}
+        vdd {tail_p clkb} t2 {latch_half_p outn} outp {latch_half_p outn}
+        t2 {latch_half_p outn} outp {latch_half_p outn} t2 {latch_half_p outn}
+        outp {latch_half_p outn} t2 {tail_p clkb} vdd}}
+    pfet_first {rail vdd sequence {
+        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
+        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
+        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
+        vdd {reset_switch_p clk} fp {reset_switch_p clk}
+        vdd {reset_switch_p clk} fn {reset_switch_p clk}
+        vdd {tail_p clkb} tp {tail_p clkb} vdd}}
+    pfet_input_1 {rail vdd sequence {
+        vdd {dummy_p} qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
+        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {dummy_p} vdd}}
+    pfet_input_2 {rail vdd sequence {
+        vdd {dummy_p} qn {input_pair_finger_p inn} tp {input_pair_finger_p inp}
+        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn {dummy_p} vdd}}
+}

@@ -1,0 +1,90 @@
+namespace eval hacora {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# DESIGN FILE
+# Reads designs/CELL.tcl and cells/units.tcl and returns a dict with the
+# cell, its ports and its rows expanded into fingers.
+proc hacora::read_design {cell} {
+    variable root
+    set path [file join $root designs $cell.tcl]
+    if {![file readable $path]} {
+        error "hacora: no design file $path"
+    }
+    if {[namespace exists ::units] == 0} {
+        uplevel #0 [list source [file join $root cells units.tcl]]
+    }
+    set scope [interp create -safe]
+    try {
+        $scope invokehidden source $path
+        foreach name {cell ports rows} {
+            if {![$scope eval [list info exists $name]]} {
+                error "hacora: $path sets no '$name'"
+            }
+            set $name [$scope eval [list set $name]]
+        }
+    } finally {
+        interp delete $scope
+    }
+    if {$cell ne [file rootname [file tail $path]]} {
+        error "hacora: $path names cell '$cell'"
+    }
+
+    set expanded {}
+    dict for {row spec} $rows {
+        lappend expanded $row [expand_row $path $row $spec]
+    }
+    return [dict create cell $cell ports $ports rows $expanded]
+}
+
+proc hacora::expand_row {path row spec} {
+    foreach key {rail sequence} {
+        if {![dict exists $spec $key]} {
+            error "hacora: $path row $row has no $key"
+        }
+    }
+    set rail [dict get $spec rail]
+    set sequence [dict get $spec sequence]
+    set count [llength $sequence]
+    if {$count < 3 || $count % 2 == 0} {
+        error "hacora: $path row $row must alternate contacts and fingers, starting and ending on a contact"
+    }
+
+    set fingers {}
+    set polarity ""
+    for {set index 1} {$index < $count} {incr index 2} {
+        set finger [lindex $sequence $index]
+        set kind [lindex $finger 0]
+        set left [lindex $sequence [expr {$index - 1}]]
+        set right [lindex $sequence [expr {$index + 1}]]
+        set leaf_polarity [units::leaf $kind polarity]
+        if {$polarity eq ""} {
+            set polarity $leaf_polarity
+        } elseif {$polarity ne $leaf_polarity} {
+            error "hacora: $path row $row mixes nfet and pfet leaves"
+        }
+        set mirrored 0
+        if {[units::leaf $kind role] eq "dummy"} {
+            if {[llength $finger] != 1} {
+                error "hacora: $path row $row gives a gate to dummy $kind"
+            }
+            # the tied contact faces the end of the row
+            if {$left eq $rail && $index == 1} {
+                set gate $left
+            } elseif {$right eq $rail && $index == $count - 2} {
+                set gate $right
+                set mirrored 1
+            } else {
+                error "hacora: $path row $row has a dummy that is not at an end beside its rail"
+            }
+        } else {
+            if {[llength $finger] != 2} {
+                error "hacora: $path row $row finger '$finger' needs a leaf and a gate"
+            }
+            set gate [lindex $finger 1]
+        }
+        lappend fingers [dict create kind $kind gate $gate left $left right $right \
+            mirrored $mirrored slot [expr {$index / 2}]]
+    }
+    return [dict create rail $rail polarity $polarity fingers $fingers]
+}

@@ -1,0 +1,6 @@
+package ifneeded hacora 0.1 [list apply {{dir} {
+    foreach part {design netlist} {
+        source [file join $dir $part.tcl]
+    }
+    package provide hacora 0.1
+}} $dir]

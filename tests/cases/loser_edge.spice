@@ -1,0 +1,12 @@
+* expect correct=0
+* loser at 0.13 V, just over 0.1 vdd
+.subckt double_tail clk inp inn outp outn vdd vss
+ecopy copy vss clk vss 1
+tearly copy vss early vss z0=1k td=0.1n
+rearly early vss 1k
+tlate copy vss late vss z0=1k td=0.8n
+rlate late vss 1k
+ben en vss v = min(v(early,vss), v(late,vss))/v(vdd,vss)
+bp outp vss v = v(en,vss)*(1.2*u(v(inp,inn)) + 0.13*u(v(inn,inp)))
+bn outn vss v = v(en,vss)*(1.2*u(v(inn,inp)) + 0.13*u(v(inp,inn)))
+.ends

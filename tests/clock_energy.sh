@@ -1,0 +1,94 @@
+#!/bin/bash
+# Hand check of the bench's clock term at tt: C*vdd^2 against clock_fj, within 10%.
+# C = sum over devices gated by clk of W*L*Cox + W*(cgso + cgdo), with Cox = epsrox*eps0/toxe.
+# toxe, epsrox, cgso and cgdo are read from the kit's continuous/models_fet.spice for
+# nfet_01v8_lvt and pfet_01v8_lvt. Their cgso and cgdo are divided by sw_func_tox_lv_ratio,
+# which is 1 at tt because parameters_fet_tt.spice sets sw_tox_lv_corner to the nominal oxide.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+netlist=${1:-$root/build/netlist/double_tail.spice}
+deck=$root/benches/decision.sp
+kit=${PDK_ROOT:-}/sky130A/libs.tech/combined
+models=$kit/continuous/models_fet.spice
+work=$root/build/tests/clock_energy
+vdd=1.2
+
+fail() {
+    echo "FAIL clock_energy: $1"
+    exit 1
+}
+
+for file in "$netlist" "$deck" "$models" "$kit/sky130.lib.spice" "$kit/continuous/parameters_fet_tt.spice"; do
+    [ -f "$file" ] || fail "missing $file"
+done
+command -v ngspice > /dev/null || fail "ngspice not found"
+grep -q '^\.param sw_tox_lv_corner = {4.148e-09+corner_factor\*0.0}$' "$kit/continuous/parameters_fet_tt.spice" ||
+    fail "sw_tox_lv_corner at tt is not the nominal oxide"
+
+# MODEL PARAMETERS
+# One value each for every bin of the device, or the check stops.
+parameter() {
+    local device=$1 name=$2 values
+    values=$(awk -v start=".subckt  sky130_fd_pr__${device}" -v stop=".ends sky130_fd_pr__${device}" \
+        '$0 ~ "^" start " " {inside = 1} index($0, stop) == 1 {inside = 0} inside' "$models" |
+        grep -o "[ +]$name = [^ ]*" | sed "s/.*= //; s/^{//; s/\/sw_func_tox_lv_ratio}$//" | sort -u)
+    if [ "$(wc -w <<< "$values")" -ne 1 ] || ! [[ $values =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+        echo "$device $name: '$values'" >&2
+        return 1
+    fi
+    echo "$values"
+}
+
+declare -A toxe epsrox cgso cgdo
+for device in nfet_01v8_lvt pfet_01v8_lvt; do
+    toxe[$device]=$(parameter $device toxe) || fail "toxe of $device not read"
+    epsrox[$device]=$(parameter $device epsrox) || fail "epsrox of $device not read"
+    cgso[$device]=$(parameter $device cgso) || fail "cgso of $device not read"
+    cgdo[$device]=$(parameter $device cgdo) || fail "cgdo of $device not read"
+done
+
+# GATE CAPACITANCE ON CLK
+# Sizes are in um (the kit sets scale=1e-6). Diffusion sizes do not touch the gate; any other
+# parameter on a clock device (m, nf, mult) stops the check.
+devices=0
+hand_ff=0
+while read -r name drain gate source body model rest; do
+    [ "$gate" = clk ] || continue
+    device=${model#sky130_fd_pr__}
+    [ -n "${toxe[$device]:-}" ] || fail "$name: no hand model for $model"
+    width=$(sed -n 's/.*\bw=\([0-9.]*\).*/\1/p' <<< "$rest")
+    length=$(sed -n 's/.*\bl=\([0-9.]*\).*/\1/p' <<< "$rest")
+    [ -n "$width" ] && [ -n "$length" ] || fail "$name: no w or l in '$rest'"
+    [ "$(sed -E 's/\b(w|l|ad|as|pd|ps)=[0-9.]+//g' <<< "$rest" | tr -d ' ')" = "" ] || fail "$name: unexpected parameters in '$rest'"
+    hand_ff=$(awk -v sum=$hand_ff -v w=$width -v l=$length -v toxe=${toxe[$device]} -v epsrox=${epsrox[$device]} \
+        -v cgso=${cgso[$device]} -v cgdo=${cgdo[$device]} \
+        'BEGIN { printf "%.6f", sum + 1e15 * (w * l * 1e-12 * epsrox * 8.8541878e-12 / toxe + w * 1e-6 * (cgso + cgdo)) }')
+    devices=$((devices + 1))
+done < <(grep -i '^x' "$netlist")
+[ "$devices" -gt 0 ] || fail "no device gated by clk in $netlist"
+
+# BENCH AT TT
+rm -rf "$work"
+mkdir -p "$work"
+{
+    head -n 1 "$deck"
+    echo ".lib $kit/sky130.lib.spice tt"
+    echo ".param vdd=$vdd"
+    cat "$netlist"
+    tail -n +2 "$deck"
+} > "$work/run.sp"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$work/.spiceinit"
+(cd "$work" && ngspice -b run.sp > run.log 2>&1) || fail "ngspice failed, see $work/run.log"
+grep -i 'error\|failed' "$work/run.log" && fail "ngspice reported an error, see $work/run.log"
+[ "$(grep -c '^clock_fj = ' "$work/run.log")" -eq 1 ] || fail "clock_fj not printed once"
+bench_fj=$(sed -n 's/^clock_fj = //p' "$work/run.log")
+[[ $bench_fj =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] || fail "clock_fj is not a number: $bench_fj"
+
+# COMPARISON
+awk -v c=$hand_ff -v vdd=$vdd -v bench=$bench_fj -v devices=$devices 'BEGIN {
+    hand = c * vdd * vdd
+    printf "hand: %d devices on clk, C = %.2f fF, C*vdd^2 = %.2f fJ\n", devices, c, hand
+    printf "bench: clock_fj = %.2f fJ at tt, ratio %.3f\n", bench, bench / hand
+    if (bench < 0.9 * hand || bench > 1.1 * hand) { print "FAIL clock_energy: not within 10%"; exit 1 }
+    print "pass clock_energy"
+}'
