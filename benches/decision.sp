@@ -64,7 +64,7 @@ while k lt 8
   if at lt fall
     meas tran least$&k min sensed from=$&at to=$&fall
   end
-
+  meas tran outp$&k find v(outp) at=$&fall
   meas tran outn$&k find v(outn) at=$&fall
   let high = outp$&k
   let low = outn$&k

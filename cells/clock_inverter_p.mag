@@ -2,8 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1798198685
-<< error_p >>
-rect -61 -36 187 236
 << nwell >>
 rect -61 -36 187 236
 << pmoslvt >>

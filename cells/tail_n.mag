@@ -2,9 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1798198685
-<< error_p >>
-rect -25 0 28 200
-rect 98 0 151 200
 << nmoslvt >>
 rect 28 0 98 200
 << ndiff >>

@@ -5,9 +5,12 @@ namespace eval hacora {
 # DESIGN FILE
 # Reads designs/CELL.tcl and cells/units.tcl and returns a dict with the
 # cell, its ports and its rows expanded into fingers.
-proc hacora::read_design {cell} {
+proc hacora::read_design {cell {folder ""}} {
     variable root
-    set path [file join $root designs $cell.tcl]
+    if {$folder eq ""} {
+        set folder [file join $root designs]
+    }
+    set path [file join $folder $cell.tcl]
     if {![file readable $path]} {
         error "hacora: no design file $path"
     }
@@ -16,7 +19,9 @@ proc hacora::read_design {cell} {
     }
     set scope [interp create -safe]
     try {
-        $scope invokehidden source $path
+        if {[catch {$scope invokehidden source $path} message]} {
+            error "hacora: $path: $message"
+        }
         foreach name {cell ports rows} {
             if {![$scope eval [list info exists $name]]} {
                 error "hacora: $path sets no '$name'"

@@ -93,10 +93,8 @@ proc hacora::layout::plan {design} {
     foreach name $names {
         set spec [dict get $rows $name]
         set fingers [dict get $spec fingers]
-        set widths [lsort -unique [lmap finger $fingers {units::leaf [dict get $finger kind] width}]]
-        if {[llength $widths] != 1} {
-            error "layout: row $name mixes leaf widths $widths"
-        }
+        # fingers stand on a common bottom edge; the row is as tall as its widest
+        set widths [lsort -real -decreasing [lmap finger $fingers {units::leaf [dict get $finger kind] width}]]
         set contacts [list [dict get [lindex $fingers 0] left]]
         foreach finger $fingers {
             lappend contacts [dict get $finger right]
@@ -257,7 +255,6 @@ proc hacora::layout::draw {design} {
         set name [lindex $names $k]
         set row [dict get $info $name]
         set y [dict get $plan row_y $name]
-        set width [dict get $row width]
         set rail [dict get $row rail]
         foreach finger [dict get $row fingers] {
             set x [expr {$row_left + [dict get $finger slot] * $pitch}]
@@ -293,7 +290,7 @@ proc hacora::layout::draw {design} {
         foreach finger [dict get $row fingers] {
             if {[units::leaf [dict get $finger kind] role] eq "dummy"} continue
             set x [expr {$row_left + [dict get $finger slot] * $pitch + $pitch / 2.0}]
-            set pad [expr {$y + $width + $units::gate_pad}]
+            set pad [expr {$y + [units::leaf [dict get $finger kind] width] + $units::gate_pad}]
             set track [dict get $above [dict get $finger gate]]
             via1 $x $pad
             stub $x $pad $track

@@ -1,19 +1,23 @@
 #!/bin/bash
-# Run from anywhere; paths are taken from the project root.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/decision.sp
-cases=$root/tests/cases
+cases=$root/tests/cases/decision
 work=$root/build/tests/bench
 failures=0
+
+command -v ngspice > /dev/null || { echo "FAIL setup: ngspice not found"; exit 1; }
+[ -f "$deck" ] || { echo "FAIL setup: missing $deck"; exit 1; }
+[ -f "$cases/parser_good.log" ] && [ -f "$cases/good.spice" ] || { echo "FAIL setup: cases missing in $cases"; exit 1; }
 
 # PARSER
 # Prints "name value" for each bench figure, or fails when one is missing, repeated or not a number,
 # when ngspice reported an error other than a crossing measure that found no decision.
 figures() {
-    local log=$1 name count line value
-    if grep -i 'error\|failed' "$log" | grep -qv '^Error: measure  cross[0-7]  when\|^ meas tran cross[0-7] when .* failed!$'; then
-        echo "ngspice error: $(grep -i -m1 'error\|failed' "$log" | grep -v 'cross[0-7]')"
+    local log=$1 name count line value error
+    error=$(grep -i 'error\|failed' "$log" | grep -v '^Error: measure  cross[0-7]  when\|^ meas tran cross[0-7] when .* failed!$' | head -n 1)
+    if [ -n "$error" ]; then
+        echo "ngspice error: $error"
         return 1
     fi
     for name in delay_ns correct energy_fj clock_fj; do

@@ -1,9 +1,4 @@
 #!/bin/bash
-# Hand check of the bench's clock term at tt: C*vdd^2 against clock_fj, within 10%.
-# C = sum over devices gated by clk of W*L*Cox + W*(cgso + cgdo), with Cox = epsrox*eps0/toxe.
-# toxe, epsrox, cgso and cgdo are read from the kit's continuous/models_fet.spice for
-# nfet_01v8_lvt and pfet_01v8_lvt. Their cgso and cgdo are divided by sw_func_tox_lv_ratio,
-# which is 1 at tt because parameters_fet_tt.spice sets sw_tox_lv_corner to the nominal oxide.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 netlist=${1:-$root/build/netlist/double_tail.spice}
@@ -26,7 +21,9 @@ grep -q '^\.param sw_tox_lv_corner = {4.148e-09+corner_factor\*0.0}$' "$kit/cont
     fail "sw_tox_lv_corner at tt is not the nominal oxide"
 
 # MODEL PARAMETERS
-# One value each for every bin of the device, or the check stops.
+# Cox = epsrox*eps0/toxe and the overlap cgso + cgdo, from every bin of nfet_01v8_lvt and pfet_01v8_lvt
+# in the kit's continuous models, which must all agree. The kit divides cgso and cgdo by
+# sw_func_tox_lv_ratio, which is 1 at tt because sw_tox_lv_corner there is the nominal oxide.
 parameter() {
     local device=$1 name=$2 values
     values=$(awk -v start=".subckt  sky130_fd_pr__${device}" -v stop=".ends sky130_fd_pr__${device}" \
@@ -48,6 +45,7 @@ for device in nfet_01v8_lvt pfet_01v8_lvt; do
 done
 
 # GATE CAPACITANCE ON CLK
+# C = sum of W*L*Cox + W*(cgso + cgdo) over the devices whose gate is clk, compared with clock_fj as C*vdd^2.
 # Sizes are in um (the kit sets scale=1e-6). Diffusion sizes do not touch the gate; any other
 # parameter on a clock device (m, nf, mult) stops the check.
 devices=0

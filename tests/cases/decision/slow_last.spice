@@ -1,5 +1,5 @@
 * expect correct=1 delay_ns=1.2
-* the last cycle decides at 1.2 ns, the others at 0.8 ns
+* the last cycle (after 29 ns at 250 MHz) decides at 1.2 ns, the others at 0.8 ns
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1
 tearly copy vss early vss z0=1k td=0.1n

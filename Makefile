@@ -1,0 +1,53 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := double_tail
+
+HACORA := cells/units.tcl hacora/pkgIndex.tcl hacora/design.tcl hacora/netlist.tcl bin/hacora
+LEAVES := $(wildcard cells/*.mag)
+DEPS := build/deps.stamp
+
+.PHONY: all deps spec netlist layout update-views test signoff clean
+.DELETE_ON_ERROR:
+
+all: layout
+
+# SET-UP
+deps: $(DEPS)
+$(DEPS): scripts/deps.sh
+	bash scripts/deps.sh
+	@mkdir -p $(@D) && touch $@
+
+# SPECIFICATION
+spec: $(CELLS:%=build/spec/%.json)
+build/spec/%.json: signoff/%.limits.toml | $(DEPS)
+	@mkdir -p $(@D)
+	python3 -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"), indent=1)' $< $@
+
+# NETLIST
+netlist: $(CELLS:%=build/netlist/%.spice)
+build/netlist/%.spice: designs/%.tcl $(HACORA) | $(DEPS)
+	tclsh bin/hacora netlist $* $@
+
+# LAYOUT
+layout: netlist $(CELLS:%=build/layout/%.mag)
+build/layout/%.mag build/gds/%.gds build/lef/%.lef: designs/%.tcl $(LEAVES) $(HACORA) hacora/layout.tcl bin/layout.tcl | $(DEPS)
+	@mkdir -p build/layout
+	HACORA_CELL=$* $(MAGIC) bin/layout.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^layout:' build/layout/$*.log
+
+# VIEWS
+update-views: layout
+	@mkdir -p netlist lef
+	for cell in $(CELLS); do cp build/netlist/$$cell.spice netlist/; cp build/lef/$$cell.lef lef/; done
+
+# TESTS AND SIGN-OFF
+test: layout spec
+	bash tests/run.sh $(CELLS)
+
+signoff: layout
+	for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+
+clean:
+	rm -rf build

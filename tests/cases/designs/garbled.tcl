@@ -1,0 +1,2 @@
+set cell garbled
+set ports {clk inp inn outp outn vdd vss

@@ -1,0 +1,2 @@
+set cell no_rows
+set ports {clk inp inn outp outn vdd vss}
