@@ -4,6 +4,7 @@
 set cell double_tail
 set topology double_tail
 set ports {clk inp inn outp outn vdd vss}
+set mirror {inp inn fp fn qp qn outn outp}   ;# left net, right net
 
 # ROWS
 # Bottom to top. A row alternates contact nets and fingers, {leaf gate}, and
@@ -17,16 +18,15 @@ set rows {
         vss {dummy_n} fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
         fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {dummy_n} vss}}
     nfet_second {rail vss sequence {
-        vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
-        vss {reset_switch_n clkb} qp {reset_switch_n clkb}
+        tn {tail_n clk} vss {reset_switch_n clkb} qp {reset_switch_n clkb}
         vss {stage2_input_n qp} fp {stage2_input_n qp}
         vss {stage2_input_n fp} outn {latch_half_n outp}
         vss {latch_half_n outp} outn {stage2_input_n fp}
+        vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
         vss {stage2_input_n fn} outp {latch_half_n outn}
         vss {latch_half_n outn} outp {stage2_input_n fn}
         vss {stage2_input_n qn} fn {stage2_input_n qn}
-        vss {reset_switch_n clkb} qn {reset_switch_n clkb}
-        vss {tail_n clk} tn {tail_n clk} vss}}
+        vss {reset_switch_n clkb} qn {reset_switch_n clkb} vss {tail_n clk} tn}}
     pfet_latch {rail vdd sequence {
         vdd {tail_p clkb} t2 {latch_half_p outp} outn {latch_half_p outp}
         t2 {latch_half_p outp} outn {latch_half_p outp} t2 {latch_half_p outp}
@@ -36,12 +36,11 @@ set rows {
         t2 {latch_half_p outn} outp {latch_half_p outn} t2 {latch_half_p outn}
         outp {latch_half_p outn} t2 {tail_p clkb} vdd}}
     pfet_first {rail vdd sequence {
+        tp {tail_p clkb} vdd {reset_switch_p clk} fp {reset_switch_p clk}
         vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
         vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
         vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
-        vdd {reset_switch_p clk} fp {reset_switch_p clk}
-        vdd {reset_switch_p clk} fn {reset_switch_p clk}
-        vdd {tail_p clkb} tp {tail_p clkb} vdd}}
+        vdd {reset_switch_p clk} fn {reset_switch_p clk} vdd {tail_p clkb} tp}}
     pfet_input_1 {rail vdd sequence {
         vdd {dummy_p} qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
         qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {dummy_p} vdd}}

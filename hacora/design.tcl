@@ -28,6 +28,10 @@ proc hacora::read_design {cell {folder ""}} {
             }
             set $name [$scope eval [list set $name]]
         }
+        set mirror {}
+        if {[$scope eval {info exists mirror}]} {
+            set mirror [$scope eval {set mirror}]
+        }
     } finally {
         interp delete $scope
     }
@@ -39,7 +43,10 @@ proc hacora::read_design {cell {folder ""}} {
     dict for {row spec} $rows {
         lappend expanded $row [expand_row $path $row $spec]
     }
-    return [dict create cell $cell ports $ports rows $expanded]
+    if {[llength $mirror] % 2} {
+        error "hacora: $path pairs its mirror nets unevenly"
+    }
+    return [dict create cell $cell ports $ports rows $expanded mirror $mirror]
 }
 
 proc hacora::expand_row {path row spec} {
@@ -91,5 +98,5 @@ proc hacora::expand_row {path row spec} {
         lappend fingers [dict create kind $kind gate $gate left $left right $right \
             mirrored $mirrored slot [expr {$index / 2}]]
     }
-    return [dict create rail $rail polarity $polarity fingers $fingers]
+    return [dict create rail $rail polarity $polarity fingers $fingers sequence $sequence]
 }

@@ -8,7 +8,7 @@ failures=0
 
 command -v ngspice > /dev/null || { echo "FAIL setup: ngspice not found"; exit 1; }
 [ -f "$deck" ] || { echo "FAIL setup: missing $deck"; exit 1; }
-[ -f "$cases/parser_good.log" ] && [ -f "$cases/good.spice" ] || { echo "FAIL setup: cases missing in $cases"; exit 1; }
+[ -f "$cases/parser_good.txt" ] && [ -f "$cases/good.spice" ] || { echo "FAIL setup: cases missing in $cases"; exit 1; }
 
 # PARSER
 # Prints "name value" for each bench figure, or fails when one is missing, repeated or not a number,
@@ -67,10 +67,10 @@ report() {
 }
 
 # PARSER SELF-TEST
-for log in "$cases"/parser_*.log; do
-    name=$(basename "$log" .log)
+for log in "$cases"/parser_*.txt; do
+    name=$(basename "$log" .txt)
     if [ "$name" = parser_good ]; then
-        why=$(figures "$log") && why=$(compare "correct=1 delay_ns=0.754519" "$why")
+        why=$(figures "$log") && why=$(compare "correct=1 delay_ns=0.754519 energy_fj=287.55 clock_fj=42.405" "$why")
         report "$name" "$why"
     elif why=$(figures "$log"); then
         report "$name" "a bad log was accepted"
