@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
-# make test: every test in turn, then sign-off of each cell. A test whose
-# key (hacora:test:NAME) stands in signoff/pending is a listed miss: it is
-# run and printed but does not fail, and it fails once it passes.
+# A test named in tests/misses is a listed miss: it runs and is printed but
+# does not fail, and it fails once it passes.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -15,21 +14,21 @@ passed=0
 failed=0
 missed=0
 listed() {
-    grep -Eq "^hacora:test:$1[[:space:]]" signoff/pending
+    grep -Eq "^$1[[:space:]]" tests/misses
 }
 run() {
     local name=$1
     shift
     if "$@" >"$out/$name.log" 2>&1; then
         if listed "$name"; then
-            echo "FAIL $name: passes but is still listed in signoff/pending"
+            echo "FAIL $name: passes but is still listed in tests/misses"
             failed=$((failed + 1))
         else
             echo "pass $name"
             passed=$((passed + 1))
         fi
     elif listed "$name"; then
-        echo "miss $name (listed in signoff/pending; log $out/$name.log)"
+        echo "miss $name (listed in tests/misses; log $out/$name.log)"
         missed=$((missed + 1))
     else
         echo "FAIL $name (log $out/$name.log)"

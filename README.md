@@ -1,0 +1,50 @@
+# Hacora
+
+Hacora sizes, draws and signs off dynamic latched comparators for a SAR ADC on
+SKY130 at a 1.2 V supply, with sky130_fd_pr__nfet_01v8_lvt and
+sky130_fd_pr__pfet_01v8_lvt devices (L of at least 0.35 um) and the models of
+libs.tech/combined/sky130.lib.spice. The first block is `double_tail`, a
+double-tail comparator with a complementary first stage. Its rows of fingers
+are sized by hand for now (doc/sizing/double_tail.md). The second block,
+`modified_latch`, is not built yet.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs missing Debian packages, writes the netlist, tiles the layout and writes GDS and LEF under build/ |
+| `make test` | the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
+| `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
+
+## Tools
+
+The flow needs Magic, Netgen, ngspice, KLayout, tclsh with tcllib, Python 3.11
+or newer, gnuplot and the SKY130A PDK under PDK_ROOT (default /opt/pdk).
+`make` installs tcllib and gnuplot-nox with apt-get when they are missing and
+stops when any other tool is absent.
+
+Sign-off is the `signoff` command, which must be on the PATH. It judges the
+extracted layout against the locked specification in signoff/CELL.limits.toml.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending with its reason, and
+`make test` accepts it while the design is unfinished.
+
+## Layout
+
+Leaf cells under cells/ are drawn in Magic from paint, one finger each, and
+cells/units.tcl gives their geometry. hacora/layout.tcl runs inside Magic and
+places the rows of designs/CELL.tcl mirror-symmetric about a vertical axis,
+with metal 2 stubs and spines and metal 3 tracks, a substrate ring round the
+cell, an n-well tap ring round the pfet rows and a row of taps under every rail.
+
+## Noise sources
+
+The noise bench is not built yet. When it is, its sources will be ngspice
+`trrandom` Gaussian sources rather than `trnoise`, because trnoise does not
+repeat under a fixed seed in ngspice 45 and trrandom does.
+
+## Test misses
+
+tests/misses lists the test cases that fail today and why. They run and are
+printed on every `make test` but do not fail it, and a listed case that starts
+to pass fails until it is taken off the list.
