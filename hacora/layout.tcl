@@ -3,8 +3,11 @@ namespace eval hacora::layout {
     variable track_width 0.33
     variable spine_pitch 0.56
     variable stub_width 0.28
-    variable channel_margin 0.35
-    variable ring_gap 0.6           ;# between the substrate ring and the n-well
+    variable spine_clearance 0.42   ;# outermost contact to spine centre: two pad halves and a space
+    variable stub_clearance 0.325   ;# track centre to a via 1 pad of another net: pad half and a space
+    variable tap_clearance 0.83     ;# gate pads of one row to the bottom of the next, across its tap row
+    variable ring_clearance 0.485   ;# spine edge to the ring centre: space, via pad and half the ring
+    variable ring_gap 0.13          ;# between the substrate ring and the n-well
     variable well_margin 0.22       ;# n-well beyond the n-tap ring
 }
 
@@ -52,20 +55,42 @@ proc hacora::layout::round_up {value step} {
 }
 
 # RING
-# A closed ring of segments: horizontal ones along the bottom and the top,
-# vertical ones (turned by 270) overlapping them at the corners.
-proc hacora::layout::ring {leaf x0 y0 columns rows} {
+# A closed ring of segments, outer size width by height: horizontal ones
+# along the bottom and the top, vertical ones (turned by 270) overlapping them
+# at the corners. The last segment of a side overlaps the one before it where
+# the side is not a whole number of segments.
+proc hacora::layout::ring {leaf x0 y0 width height} {
     set length $units::segment_length
-    set width $units::segment_width
-    set top [expr {$y0 + $rows * $length - $width}]
-    for {set i 0} {$i < $columns} {incr i} {
-        place $leaf [expr {$x0 + $i * $length}] $y0
-        place $leaf [expr {$x0 + $i * $length}] $top
+    set ring_width $units::segment_width
+    set top [expr {$y0 + $height - $ring_width}]
+    foreach x [steps $width $length] {
+        place $leaf [expr {$x0 + $x}] $y0
+        place $leaf [expr {$x0 + $x}] $top
     }
-    for {set j 0} {$j < $rows} {incr j} {
-        place $leaf [expr {$x0 + $width}] [expr {$y0 + $j * $length}] 270
-        place $leaf [expr {$x0 + $columns * $length}] [expr {$y0 + $j * $length}] 270
+    foreach y [steps $height $length] {
+        place $leaf [expr {$x0 + $ring_width}] [expr {$y0 + $y}] 270
+        place $leaf [expr {$x0 + $width}] [expr {$y0 + $y}] 270
     }
+}
+
+# The least ring side of at least extent whose last segment overlaps the one
+# before by nothing or by little enough that their contact cuts stay apart.
+proc hacora::layout::ring_extent {extent} {
+    set length $units::segment_length
+    set whole [expr {floor($extent / $length + 1e-6) * $length}]
+    if {$extent - $whole < 1e-6} {
+        return $whole
+    }
+    return [expr {max($extent, $whole + 0.63)}]
+}
+
+proc hacora::layout::steps {extent length} {
+    set count [expr {int(ceil($extent / $length - 1e-6))}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {min($i * $length, $extent - $length)}]
+    }
+    return $result
 }
 
 # MIRROR
@@ -141,9 +166,9 @@ proc hacora::layout::check_mirror {design} {
 proc hacora::layout::plan {design} {
     variable track_pitch
     variable spine_pitch
-    variable channel_margin
-    variable ring_gap
-    variable well_margin
+    variable spine_clearance
+    variable stub_clearance
+    variable tap_clearance
 
     check_mirror $design
     set pitch $units::pitch
@@ -155,7 +180,6 @@ proc hacora::layout::plan {design} {
     set info {}
     set well_row -1
     set index 0
-    set widest 0
     foreach name $names {
         set spec [dict get $rows $name]
         set fingers [dict get $spec fingers]
@@ -174,26 +198,25 @@ proc hacora::layout::plan {design} {
             error "layout: nfet row $name above the pfet rows"
         }
         dict set info $name [dict create width [lindex $widths 0] contacts $contacts \
-            left [expr {-$slots * $pitch / 2.0}] rail [dict get $spec rail] \
-            polarity $polarity fingers $fingers]
-        set widest [expr {max($widest, $slots * $pitch / 2.0)}]
+            left [expr {-$slots * $pitch / 2.0}] half [expr {$slots * $pitch / 2.0}] \
+            rail [dict get $spec rail] polarity $polarity fingers $fingers]
         incr index
     }
     if {$well_row <= 0} {
         error "layout: the cell needs nfet rows below pfet rows"
     }
 
-    # pins of each channel half; channel k lies below row k
+    # pins of each channel; channel k lies below row k and holds the gates
+    # of row k - 1 and the contacts of row k
     set channels {}
     for {set k 0} {$k <= $count} {incr k} {
-        set lower {}
-        set upper {}
+        set pins {}
         if {$k > 0} {
             set row [dict get $info [lindex $names [expr {$k - 1}]]]
             foreach finger [dict get $row fingers] {
                 if {[units::leaf [dict get $finger kind] role] eq "dummy"} continue
                 set x [expr {[dict get $row left] + ([dict get $finger slot] + 0.5) * $pitch}]
-                dict lappend lower [dict get $finger gate] $x
+                dict lappend pins [dict get $finger gate] gates $x
             }
         }
         if {$k < $count} {
@@ -201,102 +224,180 @@ proc hacora::layout::plan {design} {
             set position 0
             foreach net [dict get $row contacts] {
                 if {$net ne [dict get $row rail]} {
-                    dict lappend upper $net [expr {[dict get $row left] + $position * $pitch}]
+                    dict lappend pins $net contacts [expr {[dict get $row left] + $position * $pitch}]
                 }
                 incr position
             }
         }
-        lappend channels [dict create lower $lower upper $upper]
+        # a net's gates and contacts as two lists
+        set merged {}
+        dict for {net list} $pins {
+            set gates {}
+            set contacts {}
+            foreach {kind x} $list {
+                lappend $kind $x
+            }
+            dict set merged $net [dict create gates $gates contacts $contacts]
+        }
+        lappend channels $merged
     }
 
-    # spines: nets in more than one channel half, and signal ports; a pair
-    # net gets one on its own side, any other net one on each side
-    set uses {}
+    # spines: nets in more than one channel, and signal ports
+    set span {}
+    set k 0
     foreach channel $channels {
-        foreach half {lower upper} {
-            foreach net [dict keys [dict get $channel $half]] {
-                dict incr uses $net
+        foreach net [dict keys $channel] {
+            if {[dict exists $span $net]} {
+                dict set span $net [list [lindex [dict get $span $net] 0] $k]
+            } else {
+                dict set span $net [list $k $k]
             }
         }
+        incr k
     }
     foreach port [dict get $design ports] {
-        if {$port ni {vdd vss} && ![dict exists $uses $port]} {
+        if {$port ni {vdd vss} && ![dict exists $span $port]} {
             error "layout: port $port reaches no finger"
         }
     }
-    # a pair net has its spine on its own side, any other net one on each
     set needed {}
-    foreach net [dict keys $uses] {
-        if {[dict get $uses $net] > 1 || $net in [dict get $design ports]} {
+    dict for {net range} $span {
+        if {[lindex $range 1] > [lindex $range 0] || $net in [dict get $design ports]} {
             lappend needed $net [partner $design $net]
         }
     }
-    set spine_inner [expr {$widest + 0.6 + 0.14}]
-    set spines {}
-    set column 0
-    foreach {left right} [dict get $design mirror] {
-        if {$left ni $needed} continue
-        set x [expr {$spine_inner + $column * $spine_pitch}]
-        dict set spines $left [list [expr {-$x}]]
-        dict set spines $right [list $x]
-        incr column
+    set spines [place_spines $design $info $names $span $needed]
+    set spine_outer 0
+    dict for {net xs} $spines {
+        foreach x $xs {
+            set spine_outer [expr {max($spine_outer, abs($x) + 0.14)}]
+        }
     }
-    foreach net [lsort [dict keys $uses]] {
-        if {[partner $design $net] ne $net || $net ni $needed} continue
-        set x [expr {$spine_inner + $column * $spine_pitch}]
-        dict set spines $net [list [expr {-$x}] $x]
-        incr column
-    }
-    set spine_outer [expr {$spine_inner + max(0, $column - 1) * $spine_pitch + 0.14}]
 
-    # track levels, each channel half packed on its own
+    # track levels, one packing for each channel
     set levels {}
     set crossings 0
     foreach channel $channels {
-        set packed {}
-        foreach half {lower upper} {
-            dict set packed $half [pack $design [dict get $channel $half] $spines crossings]
-        }
-        lappend levels $packed
+        lappend levels [pack $design $channel $spines crossings]
     }
 
-    # heights: bottom ring, then channel and row in turn
+    # heights: bottom ring, then channel and row in turn; tracks may run over
+    # the tap row of the row above, and that row stands clear of the gates
+    # below by the tap row and of the tracks by their via pads
     set ring_width $units::segment_width
-    set y [expr {$ring_width + 0.5}]
     set row_y {}
     set track_y {}
     set tap_bottom 0
+    set first [expr {$ring_width + $track_pitch / 2.0}]
+    set below_top [expr {$ring_width + 0.3}]
     for {set k 0} {$k <= $count} {incr k} {
-        set packed [lindex $levels $k]
-        set y [expr {$y + $channel_margin}]
         set tracks {}
-        foreach half {lower upper} {
-            if {$half eq "upper" && $k == $well_row} {
-                set y [expr {$y + 0.5 + $well_margin}]
-                set tap_bottom $y
-                set y [expr {$y + $ring_width + 0.5}]
+        set y $first
+        foreach level [lindex $levels $k] {
+            foreach item $level {
+                lassign $item net x1 x2 kind
+                lappend tracks [list $net $x1 $x2 $y $kind]
             }
-            foreach level [dict get $packed $half] {
-                foreach item $level {
-                    lassign $item net x1 x2
-                    dict lappend tracks $half [list $net $x1 $x2 [expr {$y + $track_pitch / 2.0}]]
-                }
-                set y [expr {$y + $track_pitch}]
-            }
+            set y [expr {$y + $track_pitch}]
         }
         lappend track_y $tracks
-        set y [expr {$y + $channel_margin}]
+        set last [expr {$y - $track_pitch}]
         if {$k < $count} {
             set name [lindex $names $k]
-            set y [expr {$y + 0.8}]
+            set y [expr {max($last + $stub_clearance, $below_top + $tap_clearance)}]
             dict set row_y $name $y
-            set y [expr {$y + [dict get $info $name width] + $units::gate_top}]
+            if {$k == $well_row} {
+                set tap_bottom [expr {$y - 0.75}]
+            }
+            set below_top [expr {$y + [dict get $info $name width] + $units::gate_top}]
+            set first [expr {$below_top + $stub_clearance}]
         }
     }
-    set tap_top [expr {$y + 0.5}]
+    set tap_top [expr {max($last + $track_pitch / 2.0, $below_top + 0.1 + $ring_width)}]
 
     return [dict create names $names info $info spines $spines spine_outer $spine_outer \
         row_y $row_y track_y $track_y well_row $well_row tap_bottom $tap_bottom tap_top $tap_top]
+}
+
+# SPINES
+# A spine stands clear of every row whose stubs or devices it passes, so a
+# spine of a few channels beside narrow rows comes nearer the axis. Spines
+# whose channels do not meet share a column. A pair has its left net on the
+# left and its right net at the mirror place, any other net a spine on each
+# side. Two self-symmetric spines are never neighbours: clk and clkb run the
+# whole clocked region together and would couple strongly.
+proc hacora::layout::place_spines {design info names span needed} {
+    variable spine_pitch
+    variable spine_clearance
+    set count [llength $names]
+
+    set candidates {}
+    foreach {left right} [dict get $design mirror] {
+        if {$left ni $needed} continue
+        lassign [dict get $span $left] low high
+        if {[dict exists $span $right]} {
+            lassign [dict get $span $right] other_low other_high
+            set low [expr {min($low, $other_low)}]
+            set high [expr {max($high, $other_high)}]
+        }
+        lappend candidates [list $left $right $low $high]
+    }
+    foreach net [lsort [dict keys $span]] {
+        if {[partner $design $net] ne $net || $net ni $needed} continue
+        lappend candidates [list $net $net {*}[dict get $span $net]]
+    }
+
+    # the rows touched by channels low to high, and the widest of them
+    set keyed {}
+    foreach candidate $candidates {
+        lassign $candidate left right low high
+        set half 0
+        for {set k [expr {max(0, $low - 1)}]} {$k <= min($high, $count - 1)} {incr k} {
+            set half [expr {max($half, [dict get $info [lindex $names $k] half])}]
+        }
+        lappend keyed [list {*}$candidate [expr {$half + $spine_clearance}]]
+    }
+
+    # longest first, each at the innermost free place
+    set keyed [lsort -integer -decreasing -command {apply {{a b} {
+        expr {([lindex $a 3] - [lindex $a 2]) - ([lindex $b 3] - [lindex $b 2])}
+    }}} $keyed]
+    set placed {}
+    set spines {}
+    foreach candidate $keyed {
+        lassign $candidate left right low high inner
+        set self [expr {$left eq $right}]
+        set options [list $inner]
+        foreach other $placed {
+            lappend options [expr {[lindex $other 0] + $spine_pitch}] [expr {[lindex $other 0] + 2 * $spine_pitch}]
+        }
+        set best ""
+        foreach x [lsort -real $options] {
+            if {$x < $inner - 1e-6} continue
+            set free 1
+            foreach other $placed {
+                lassign $other other_x other_low other_high other_self
+                if {$low > $other_high || $other_low > $high} continue
+                set gap [expr {abs($x - $other_x)}]
+                if {$gap < $spine_pitch - 1e-6 || ($self && $other_self && $gap < 2 * $spine_pitch - 1e-6)} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                set best $x
+                break
+            }
+        }
+        lappend placed [list $best $low $high $self]
+        if {$self} {
+            dict set spines $left [list [expr {-$best}] $best]
+        } else {
+            dict set spines $left [list [expr {-$best}]]
+            dict set spines $right [list $best]
+        }
+    }
+    return $spines
 }
 
 # TRACK PACKING
@@ -306,38 +407,81 @@ proc hacora::layout::plan {design} {
 # mirror image pack alike. A track that overlaps its own mirror image (a
 # crossing pair) takes the level above it, the pair alternating which net
 # goes first from one crossing to the next.
+#
+# Gate stubs rise from the row below and contact stubs fall from the row
+# above, so where a gate and a contact of two nets are nearer than two stubs
+# can pass, the gate's track must lie below the contact's.
 proc hacora::layout::pack {design pins spines crossing} {
     upvar 1 $crossing crossings
-    set pitch $units::pitch
-    set tolerance 1e-6
-    set segments {}
-    dict for {net xs} $pins {
-        if {[dict exists $spines $net]} {
-            lappend xs {*}[dict get $spines $net]
+
+    # a gate and a contact of one net side by side cannot both reach one
+    # track, their via pads being too close
+    set split {}
+    dict for {net kinds} $pins {
+        if {[near [dict get $kinds gates] [dict get $kinds contacts] 1]} {
+            lappend split $net
         }
-        lappend segments [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    while {1} {
+        set start $crossings
+        set result [pack_once $design $pins $spines $split crossings]
+        if {[lindex $result 0] eq "levels"} {
+            return [lindex $result 1]
+        }
+        # a net whose gates and contacts cannot share one track gets one for
+        # each, both reaching its spine
+        set more 0
+        foreach net [lindex $result 1] {
+            if {$net ni $split && [llength [dict get $pins $net gates]] && [llength [dict get $pins $net contacts]]} {
+                lappend split $net
+                set more 1
+            }
+        }
+        if {!$more} {
+            error "layout: no level order suits the tracks [lindex $result 1]"
+        }
+        set crossings $start
+    }
+}
+
+proc hacora::layout::pack_once {design pins spines split crossing} {
+    upvar 1 $crossing crossings
+    set pitch $units::pitch
+    set segments {}
+    dict for {net kinds} $pins {
+        set parts [list both [concat [dict get $kinds gates] [dict get $kinds contacts]]]
+        if {$net in $split} {
+            set parts [list gates [dict get $kinds gates] contacts [dict get $kinds contacts]]
+        }
+        foreach {kind xs} $parts {
+            if {[dict exists $spines $net]} {
+                lappend xs {*}[dict get $spines $net]
+            }
+            lappend segments [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $kind]
+        }
     }
 
     # by length, then by a name shared with the mirror image
     set keyed {}
     foreach segment $segments {
-        lassign $segment net low high
-        set image [list [partner $design $net] [expr {-$high}] [expr {-$low}]]
-        set names [lsort [list [format "%s %.3f %.3f" {*}$segment] [format "%s %.3f %.3f" {*}$image]]]
-        lappend keyed [list [format %.3f [expr {$high - $low}]] [lindex $names 0] $segment $image]
+        lassign $segment net low high kind
+        set image [list [partner $design $net] [expr {-$high}] [expr {-$low}] $kind]
+        set names [lsort [list [format "%s %.3f %.3f %s" {*}$segment] [format "%s %.3f %.3f %s" {*}$image]]]
+        lappend keyed [list [self_symmetric $design $segment] [format %.3f [expr {$high - $low}]] [lindex $names 0] $segment $image]
     }
-    set keyed [lsort -real -decreasing -index 0 [lsort -index 1 $keyed]]
+    set keyed [lsort -real -decreasing -index 1 [lsort -index 2 $keyed]]
 
     set levels {}
     set placed {}
     foreach entry $keyed {
-        lassign $entry - - segment image
+        lassign $entry - - - segment image
         if {[contains $placed $segment]} continue
         set group [list $segment]
         set other [find $segments $image]
         if {$other ne "" && $other ne $segment && ![contains $placed $other]} {
             lappend group $other
         }
+        set orders [list $group]
         set stacked 0
         if {[llength $group] == 2 && [overlaps [lindex $group 0] [lindex $group 1] $pitch]} {
             set stacked 1
@@ -346,38 +490,163 @@ proc hacora::layout::pack {design pins spines crossing} {
                 set group [lreverse $group]
             }
             # supply shields above and below, so that both nets see the same neighbours
-            set shield [list @shield -1e6 1e6]
-            set group [list $shield {*}$group $shield]
+            set shield [list @shield -1e6 1e6 shield]
+            set orders [list [list $shield {*}$group $shield] [list $shield {*}[lreverse $group] $shield]]
         }
-        for {set level 0} {1} {incr level} {
-            if {$stacked} {
-                set fits 1
-                set index 0
-                foreach member $group {
-                    set fits [expr {$fits && [fits $levels [expr {$level + $index}] $member $pitch]}]
-                    incr index
-                }
-            } else {
-                set fits 1
-                foreach member $group {
-                    set fits [expr {$fits && [fits $levels $level $member $pitch]}]
-                }
+        set result ""
+        foreach apart {1 0} {
+            foreach order $orders {
+                set result [settle $design $pins $levels $order $stacked $pitch $apart]
+                if {$result ne ""} break
             }
-            if {!$fits} continue
-            set index 0
-            foreach member $group {
-                set at [expr {$level + ($stacked ? $index : 0)}]
-                while {[llength $levels] <= $at} {
-                    lappend levels {}
-                }
-                lset levels $at [concat [lindex $levels $at] [list $member]]
-                incr index
-            }
-            lappend placed {*}$group
-            break
+            if {$result ne ""} break
+        }
+        if {$result eq ""} {
+            return [list failed [lmap member $group {lindex $member 0}]]
+        }
+        set levels $result
+        lappend placed {*}$group
+    }
+    return [list levels $levels]
+}
+
+# The levels with the group added: in the lowest existing levels that take it,
+# else in new levels inserted as high as the stub order allows; "" if none.
+# With apart set, the tracks of two self-symmetric nets (the clocks, the
+# tails) are kept off neighbouring levels where they run side by side.
+proc hacora::layout::settle {design pins levels group stacked pitch apart} {
+    set count [llength $levels]
+    set offsets {}
+    set index 0
+    foreach member $group {
+        lappend offsets [expr {$stacked ? $index : 0}]
+        incr index
+    }
+    set span [expr {[lindex $offsets end] + 1}]
+
+    for {set start 0} {$start < $count} {incr start} {
+        set trial $levels
+        while {[llength $trial] < $start + $span} {
+            lappend trial {}
+        }
+        if {[admit $design $pins trial $group $offsets $start $pitch 1 $apart]} {
+            return $trial
         }
     }
-    return $levels
+    # new levels never split a crossing pair from its shields
+    set shields {}
+    set level 0
+    foreach items $levels {
+        if {"@shield" in [lmap item $items {lindex $item 0}]} {
+            lappend shields $level
+        }
+        incr level
+    }
+    for {set start $count} {$start >= 0} {incr start -1} {
+        set inside 0
+        foreach {low high} $shields {
+            if {$start > $low && $start <= $high} {
+                set inside 1
+            }
+        }
+        if {$inside} continue
+        set trial [lrange $levels 0 [expr {$start - 1}]]
+        for {set i 0} {$i < $span} {incr i} {
+            lappend trial {}
+        }
+        lappend trial {*}[lrange $levels $start end]
+        if {[admit $design $pins trial $group $offsets $start $pitch 0 $apart]} {
+            return $trial
+        }
+    }
+    return ""
+}
+
+# Adds the group to the levels in trial if metal 3 spacing and stub order allow.
+proc hacora::layout::admit {design pins trialName group offsets start pitch share apart} {
+    upvar 1 $trialName trial
+    set wanted {}
+    foreach member $group offset $offsets {
+        set level [expr {$start + $offset}]
+        if {$share && ![fits $trial $level $member $pitch]} {
+            return 0
+        }
+        if {$apart && [self_symmetric $design $member]} {
+            foreach side {-1 1} {
+                foreach item [lindex $trial [expr {$level + $side}]] {
+                    if {[lindex $item 0] ne [lindex $member 0] && [self_symmetric $design $item]
+                            && [overlaps $item $member 0]} {
+                        return 0
+                    }
+                }
+            }
+        }
+        lappend wanted [list $member $level]
+    }
+    set level 0
+    foreach items $trial {
+        foreach item $items {
+            foreach pair $wanted {
+                lassign $pair member at
+                if {![in_order $pins $member $at $item $level]} {
+                    return 0
+                }
+            }
+        }
+        incr level
+    }
+    foreach first $wanted {
+        foreach second $wanted {
+            if {![in_order $pins {*}$first {*}$second]} {
+                return 0
+            }
+        }
+    }
+    foreach pair $wanted {
+        lassign $pair member at
+        lset trial $at [concat [lindex $trial $at] [list $member]]
+    }
+    return 1
+}
+
+proc hacora::layout::self_symmetric {design segment} {
+    set net [lindex $segment 0]
+    return [expr {$net ne "@shield" && [partner $design $net] eq $net}]
+}
+
+# Whether tracks at these levels keep every gate stub of the one below every
+# nearby contact stub of the other.
+proc hacora::layout::in_order {pins first first_level second second_level} {
+    lassign $first a - - a_kind
+    lassign $second b - - b_kind
+    if {($a eq $b && "both" in [list $a_kind $b_kind]) || ![dict exists $pins $a] || ![dict exists $pins $b]} {
+        return 1
+    }
+    set a_gates [expr {$a_kind eq "contacts" ? {} : [dict get $pins $a gates]}]
+    set a_contacts [expr {$a_kind eq "gates" ? {} : [dict get $pins $a contacts]}]
+    set b_gates [expr {$b_kind eq "contacts" ? {} : [dict get $pins $b gates]}]
+    set b_contacts [expr {$b_kind eq "gates" ? {} : [dict get $pins $b contacts]}]
+    set same [expr {$a eq $b}]
+    if {[near $a_gates $b_contacts $same] && $first_level >= $second_level} {
+        return 0
+    }
+    if {[near $a_contacts $b_gates $same] && $first_level <= $second_level} {
+        return 0
+    }
+    return 1
+}
+
+# two stubs of width 0.28 and their spacing; stubs of one net may coincide
+proc hacora::layout::near {xs others {same 0}} {
+    foreach x $xs {
+        foreach other $others {
+            set distance [expr {abs($x - $other)}]
+            if {$distance < 0.42 - 1e-6 && !($same && $distance < 1e-6)} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 proc hacora::layout::overlaps {first second pitch} {
@@ -396,10 +665,10 @@ proc hacora::layout::fits {levels level segment pitch} {
 }
 
 proc hacora::layout::find {segments wanted} {
-    lassign $wanted net low high
+    lassign $wanted net low high kind
     foreach segment $segments {
-        lassign $segment name x1 x2
-        if {$name eq $net && abs($x1 - $low) < 1e-6 && abs($x2 - $high) < 1e-6} {
+        lassign $segment name x1 x2 part
+        if {$name eq $net && $part eq $kind && abs($x1 - $low) < 1e-6 && abs($x2 - $high) < 1e-6} {
             return $segment
         }
     }
@@ -415,6 +684,7 @@ proc hacora::layout::draw {design} {
     variable track_width
     variable well_margin
     variable ring_gap
+    variable ring_clearance
 
     set plan [plan $design]
     set pitch $units::pitch
@@ -426,20 +696,16 @@ proc hacora::layout::draw {design} {
 
     # n-tap ring and well, centred
     set tap_bottom [dict get $plan tap_bottom]
-    set tap_half [round_up [expr {[dict get $plan spine_outer] + 0.6 + $ring_width}] [expr {$length / 2.0}]]
-    set tap_columns [expr {int(round(2 * $tap_half / $length))}]
-    set tap_rows [expr {int(round([round_up [expr {[dict get $plan tap_top] + $ring_width - $tap_bottom}] $length] / $length))}]
-    set tap_top [expr {$tap_bottom + $tap_rows * $length}]
-    ring guard_ring_segment_n [expr {-$tap_half}] $tap_bottom $tap_columns $tap_rows
+    set tap_half [expr {[ring_extent [expr {2 * [round_up [expr {[dict get $plan spine_outer] + $ring_clearance + $ring_width / 2.0}] 0.01]}]] / 2.0}]
+    set tap_top [expr {$tap_bottom + [ring_extent [round_up [expr {max([dict get $plan tap_top], $tap_bottom + $length) - $tap_bottom}] 0.01]]}]
+    ring guard_ring_segment_n [expr {-$tap_half}] $tap_bottom [expr {2 * $tap_half}] [expr {$tap_top - $tap_bottom}]
     paint_um nwell [expr {-$tap_half - $well_margin}] [expr {$tap_bottom - $well_margin}] \
         [expr {$tap_half + $well_margin}] [expr {$tap_top + $well_margin}]
 
     # substrate ring, centred
-    set outer_half [round_up [expr {$tap_half + $well_margin + $ring_gap + $ring_width}] [expr {$length / 2.0}]]
-    set outer_columns [expr {int(round(2 * $outer_half / $length))}]
-    set outer_rows [expr {int(round([round_up [expr {$tap_top + $well_margin + $ring_gap + $ring_width}] $length] / $length))}]
-    ring guard_ring_segment_p [expr {-$outer_half}] 0 $outer_columns $outer_rows
-    set outer_top [expr {$outer_rows * $length}]
+    set outer_half [expr {[ring_extent [expr {2 * ($tap_half + $well_margin + $ring_gap + $ring_width)}]] / 2.0}]
+    set outer_top [ring_extent [expr {$tap_top + $well_margin + $ring_gap + $ring_width}]]
+    ring guard_ring_segment_p [expr {-$outer_half}] 0 [expr {2 * $outer_half}] $outer_top
 
     # rows, rails and stubs
     set count [llength $names]
@@ -459,23 +725,27 @@ proc hacora::layout::draw {design} {
         }
 
         # rail under the row, out to the ring on both sides, over a row of
-        # tap segments that keeps every device near a tap
+        # tap segments that keeps every device near a tap; the first pfet row
+        # stands on the bottom of the n-tap ring instead
         set ring_half [expr {$rail eq "vss" ? $outer_half : $tap_half}]
         paint_um metal1 [expr {0.2 - $ring_half}] [expr {$y - 0.69}] [expr {$ring_half - 0.2}] [expr {$y - 0.4}]
         set segments [expr {int(floor(2 * ($ring_half - $ring_width - 0.4) / $length))}]
+        if {$k == [dict get $plan well_row]} {
+            set segments 0
+        }
         set leaf [expr {$rail eq "vss" ? "guard_ring_segment_p" : "guard_ring_segment_n"}]
         for {set i 0} {$i < $segments} {incr i} {
             place $leaf [expr {($i - $segments / 2.0) * $length}] [expr {$y - 0.75}]
         }
 
-        set below [dict get [lindex [dict get $plan track_y] $k] upper]
+        set below [lindex [dict get $plan track_y] $k]
         set position 0
         foreach net [dict get $row contacts] {
             set x [expr {$left + $position * $pitch}]
             if {$net eq $rail} {
                 paint_um metal1 [expr {$x - 0.13}] [expr {$y - 0.69}] [expr {$x + 0.13}] [expr {$y + 0.2}]
             } else {
-                set track [track_at $below $net $x]
+                set track [track_at $below $net $x contacts]
                 via1 $x [expr {$y + 0.16}]
                 stub $x [expr {$y + 0.16}] $track
                 via2 $x $track
@@ -483,12 +753,12 @@ proc hacora::layout::draw {design} {
             incr position
         }
 
-        set above [dict get [lindex [dict get $plan track_y] [expr {$k + 1}]] lower]
+        set above [lindex [dict get $plan track_y] [expr {$k + 1}]]
         foreach finger [dict get $row fingers] {
             if {[units::leaf [dict get $finger kind] role] eq "dummy"} continue
             set x [expr {$left + ([dict get $finger slot] + 0.5) * $pitch}]
             set pad [expr {$y + [units::leaf [dict get $finger kind] width] + $units::gate_pad}]
-            set track [track_at $above [dict get $finger gate] $x]
+            set track [track_at $above [dict get $finger gate] $x gates]
             via1 $x $pad
             stub $x $pad $track
             via2 $x $track
@@ -500,30 +770,27 @@ proc hacora::layout::draw {design} {
     set k -1
     foreach tracks [dict get $plan track_y] {
         incr k
-        foreach half {lower upper} {
-            if {![dict exists $tracks $half]} continue
-            foreach track [dict get $tracks $half] {
-                lassign $track net x1 x2 y
-                set half_width [expr {$track_width / 2.0}]
-                if {$net eq "@shield"} {
-                    set inside [expr {$k < [dict get $plan well_row] || ($k == [dict get $plan well_row] && $half eq "lower")}]
-                    set edge [expr {($inside ? $outer_half : $tap_half) - $ring_width / 2.0}]
-                    paint_um metal3 [expr {-$edge - $half_width}] [expr {$y - $half_width}] \
-                        [expr {$edge + $half_width}] [expr {$y + $half_width}]
-                    foreach x [list [expr {-$edge}] $edge] {
-                        via2 $x $y
-                        via1 $x $y
-                    }
-                    continue
+        foreach track $tracks {
+            lassign $track net x1 x2 y
+            set half_width [expr {$track_width / 2.0}]
+            if {$net eq "@shield"} {
+                set inside [expr {$k <= [dict get $plan well_row]}]
+                set edge [expr {($inside ? $outer_half : $tap_half) - $ring_width / 2.0}]
+                paint_um metal3 [expr {-$edge - $half_width}] [expr {$y - $half_width}] \
+                    [expr {$edge + $half_width}] [expr {$y + $half_width}]
+                foreach x [list [expr {-$edge}] $edge] {
+                    via2 $x $y
+                    via1 $x $y
                 }
-                paint_um metal3 [expr {$x1 - $half_width}] [expr {$y - $half_width}] \
-                    [expr {$x2 + $half_width}] [expr {$y + $half_width}]
-                if {[dict exists $spines $net]} {
-                    foreach x [dict get $spines $net] {
-                        if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {
-                            via2 $x $y
-                            dict lappend reach [list $net $x] $y
-                        }
+                continue
+            }
+            paint_um metal3 [expr {$x1 - $half_width}] [expr {$y - $half_width}] \
+                [expr {$x2 + $half_width}] [expr {$y + $half_width}]
+            if {[dict exists $spines $net]} {
+                foreach x [dict get $spines $net] {
+                    if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {
+                        via2 $x $y
+                        dict lappend reach [list $net $x] $y
                     }
                 }
             }
@@ -561,11 +828,11 @@ proc hacora::layout::draw {design} {
     return [dict create width [expr {2 * $outer_half}] height $outer_top]
 }
 
-# the level of the track of net that covers x
-proc hacora::layout::track_at {tracks net x} {
+# the level of the track of net that covers x and serves pins of this kind
+proc hacora::layout::track_at {tracks net x kind} {
     foreach track $tracks {
-        lassign $track name x1 x2 y
-        if {$name eq $net && $x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {
+        lassign $track name x1 x2 y part
+        if {$name eq $net && $part in [list both $kind] && $x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {
             return $y
         }
     }
