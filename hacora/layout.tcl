@@ -513,7 +513,8 @@ proc hacora::layout::pack_once {design pins spines split crossing} {
 # The levels with the group added: in the lowest existing levels that take it,
 # else in new levels inserted as high as the stub order allows; "" if none.
 # With apart set, the tracks of two self-symmetric nets (the clocks, the
-# tails) are kept off neighbouring levels where they run side by side.
+# tails) are kept off neighbouring levels where they run side by side; pack
+# drops the rule for a group that cannot be placed under it.
 proc hacora::layout::settle {design pins levels group stacked pitch apart} {
     set count [llength $levels]
     set offsets {}
