@@ -21,10 +21,11 @@ namespace eval units {
         dummy_p             {polarity p width 2.0 role dummy}
         tail_n              {polarity n width 1.0 role tail}
         tail_p              {polarity p width 1.0 role tail}
+        latch_tail_p        {polarity p width 2.0 role tail}
         reset_switch_n      {polarity n width 1.0 role reset}
         reset_switch_p      {polarity p width 1.0 role reset}
         latch_half_n        {polarity n width 1.0 role latch}
-        latch_half_p        {polarity p width 1.0 role latch}
+        latch_half_p        {polarity p width 2.0 role latch}
         stage2_input_n      {polarity n width 1.0 role stage2}
         clock_inverter_n    {polarity n width 1.0 role clock}
         clock_inverter_p    {polarity p width 1.0 role clock}

@@ -1,5 +1,6 @@
-# First-cut double tail, sized by hand (doc/sizing/double_tail.md). Hacora's
-# sizing will replace these finger counts once it is built.
+# First-cut double tail (doc/sizing/double_tail.md). The finger counts come from
+# hand estimates checked by schematic runs with lumped wiring; Hacora's sizing
+# will replace them once it is built.
 
 set cell double_tail
 set topology double_tail
@@ -13,38 +14,43 @@ set mirror {inp inn fp fn qp qn outn outp}   ;# left net, right net
 set rows {
     nfet_input_1 {rail vss sequence {
         vss {dummy_n} fn {input_pair_finger_n inp} tn {input_pair_finger_n inn}
-        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn {dummy_n} vss}}
+        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
+        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {dummy_n} vss}}
     nfet_input_2 {rail vss sequence {
         vss {dummy_n} fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
-        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {dummy_n} vss}}
+        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn}
+        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn {dummy_n} vss}}
     nfet_second {rail vss sequence {
-        tn {tail_n clk} vss {reset_switch_n clkb} qp {reset_switch_n clkb}
-        vss {stage2_input_n qp} fp {stage2_input_n qp}
-        vss {stage2_input_n fp} outn {latch_half_n outp}
-        vss {latch_half_n outp} outn {stage2_input_n fp}
-        vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
-        vss {stage2_input_n fn} outp {latch_half_n outn}
-        vss {latch_half_n outn} outp {stage2_input_n fn}
-        vss {stage2_input_n qn} fn {stage2_input_n qn}
-        vss {reset_switch_n clkb} qn {reset_switch_n clkb} vss {tail_n clk} tn}}
+        tn {stage2_input_n qp} fp {stage2_input_n qp} tn {tail_n clk}
+        vss {reset_switch_n clkb} qp {reset_switch_n clkb}
+        vss {stage2_input_n fp} outn {latch_half_n outp} vss {latch_half_n outp}
+        outn {latch_half_n outp} vss {latch_half_n outp} outn {stage2_input_n fp}
+        vss {clock_inverter_n clk} clkb {clock_inverter_n clk} vss {clock_inverter_n clk}
+        clkb {clock_inverter_n clk} vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
+        vss {stage2_input_n fn} outp {latch_half_n outn} vss {latch_half_n outn}
+        outp {latch_half_n outn} vss {latch_half_n outn} outp {stage2_input_n fn}
+        vss {reset_switch_n clkb} qn {reset_switch_n clkb}
+        vss {tail_n clk} tn {stage2_input_n qn} fn {stage2_input_n qn} tn}}
     pfet_latch {rail vdd sequence {
-        vdd {tail_p clkb} t2 {latch_half_p outp} outn {latch_half_p outp}
+        vdd {latch_tail_p clkb} t2 {latch_half_p outp} outn {latch_half_p outp}
         t2 {latch_half_p outp} outn {latch_half_p outp} t2 {latch_half_p outp}
-        outn {latch_half_p outp} t2 {tail_p clkb}
-        vdd {tail_p clkb} t2 {tail_p clkb}
-        vdd {tail_p clkb} t2 {latch_half_p outn} outp {latch_half_p outn}
+        outn {latch_half_p outp} t2 {latch_tail_p clkb} vdd {latch_tail_p clkb}
+        t2 {latch_tail_p clkb} vdd {latch_tail_p clkb} t2 {latch_half_p outn} outp {latch_half_p outn}
         t2 {latch_half_p outn} outp {latch_half_p outn} t2 {latch_half_p outn}
-        outp {latch_half_p outn} t2 {tail_p clkb} vdd}}
+        outp {latch_half_p outn} t2 {latch_tail_p clkb} vdd}}
     pfet_first {rail vdd sequence {
-        tp {tail_p clkb} vdd {reset_switch_p clk} fp {reset_switch_p clk}
-        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
-        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
-        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
-        vdd {reset_switch_p clk} fn {reset_switch_p clk} vdd {tail_p clkb} tp}}
+        tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb}
+        vdd {tail_p clkb} tp {tail_p clkb} vdd {reset_switch_p clk} fp {reset_switch_p clk}
+        vdd {clock_inverter_p clk} clkb {clock_inverter_p clk} vdd {clock_inverter_p clk}
+        clkb {clock_inverter_p clk} vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
+        vdd {reset_switch_p clk} fn {reset_switch_p clk} vdd {tail_p clkb} tp {tail_p clkb}
+        vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp}}
     pfet_input_1 {rail vdd sequence {
         vdd {dummy_p} qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
-        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {dummy_p} vdd}}
+        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp}
+        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn {dummy_p} vdd}}
     pfet_input_2 {rail vdd sequence {
         vdd {dummy_p} qn {input_pair_finger_p inn} tp {input_pair_finger_p inp}
-        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn {dummy_p} vdd}}
+        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
+        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {dummy_p} vdd}}
 }

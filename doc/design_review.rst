@@ -26,7 +26,7 @@ DR-03  high      later work (``hacora:noise:static_case``,
                  ``double_tail:spec:noise``)
 DR-04  high      later work (``hacora:noise:static_case``,
                  ``double_tail:spec:noise``)
-DR-05  high      later work (``hacora:crossings:*``)
+DR-05  high      later work (``hacora:crossings:decision``)
 DR-06  high      later work (``hacora:sizing``)
 DR-07  high      one CI run under ``taskset -c 0,1``
 DR-08  medium    later work (``double_tail:spec:offset``, ``hacora:mc:500``)
@@ -34,10 +34,11 @@ DR-09  medium    decision bench cases
 DR-10  medium    hand check of the clock energy term against the bench
 DR-11  medium    later work (``hacora:tables``)
 DR-12  medium    signoff's [[rebuilt]] entries
-R2-1   high      not built yet (``hacora:noise:reset_latch_noise``)
+R2-1   high      not built yet (``double_tail:spec:noise``)
 R2-2   medium    fixed, decision bench cases
-R2-3   high      not built yet (``hacora:noise:memory``)
-R2-4   high      not built yet (``hacora:crossings:high_supply_hot_noise``)
+R2-3   high      not built yet (``double_tail:spec:noise``)
+R2-4   high      not built yet (``hacora:crossings:high_supply``,
+                 ``hacora:crossings:hot_noise``)
 =====  ========  ==============================================================
 
 First review
@@ -126,7 +127,7 @@ Every crossing now runs at vicm 0.5, 0.7 and 0.9 V, slow and cold also at
 and minus 19% on a copy of the netlist ("Comparator architecture", Studies).
 
 ``make crossings`` with its result recorded will cover it. It has not been run
-and stays open as ``hacora:crossings:*``.
+and stays open as ``hacora:crossings:decision``.
 
 DR-06 An exhaustive sizing search takes hours
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -155,9 +156,8 @@ The fix is cheaper noise sources, nested DC sweeps for the tables within
 4 core-minutes, a budget with every line ("Comparator architecture", Budgets)
 and one whole CI run measured on two cores.
 
-One whole CI run is timed with ``taskset -c 0,1``, and its time is measured in
-the closing note of the first sign-off issue. Later work must keep it under
-50 minutes.
+One whole CI run is timed under ``taskset -c 0,1`` whenever the flow grows,
+and must stay under 50 minutes.
 
 DR-08 The offset split leaves no margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -251,7 +251,8 @@ that misses it.
 The rule is that the noise bench must also inject second-stage and latch noise
 and a fresh kT/C sample on each reset node each cycle, held to the same limit.
 
-Not built yet. It stays open as ``hacora:noise:reset_latch_noise``.
+Not built yet. The rule stands in the reason of the pending row
+``double_tail:spec:noise``, which stays open until the noise bench exists.
 
 R2-2 Invalid logic levels count as correct
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,7 +293,8 @@ The rule is that an uncounted cycle with a large input of alternating sign
 precedes each counted S-curve decision. The noise line of the CI budget must
 allow for the extra cycles.
 
-Not built yet. It stays open as ``hacora:noise:memory``.
+Not built yet. The rule stands in the reason of the pending row
+``double_tail:spec:noise``.
 
 R2-4 The crossings skip 1.26 V and hot noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,4 +313,5 @@ where a cell can fail unsimulated.
 The rule is that the crossings add ss, fs and sf at -40 C and 1.26 V and ff at
 125 C and 1.26 V, and run the noise bench at 125 C.
 
-Not built yet. It stays open as ``hacora:crossings:high_supply_hot_noise``.
+Not built yet. It stays open as ``hacora:crossings:high_supply`` and
+``hacora:crossings:hot_noise``.
