@@ -313,5 +313,13 @@ where a cell can fail unsimulated.
 The rule is that the crossings add ss, fs and sf at -40 C and 1.26 V and ff at
 125 C and 1.26 V, and run the noise bench at 125 C.
 
+We ran the shortest simulation of the first case, the extracted decision
+bench of the first cut at fs, -40 C and vicm 0.5 V. It took 1.24 ns at
+1.26 V and 1.62 ns at 1.14 V, where it misses. In this cell the pfet pair
+carries vicm 0.5 V, so the high supply is not the slow end there, but the
+low-supply point fails and the other corners were not run. The hot-noise
+case needs the noise bench.
+
 Not built yet. It stays open as ``hacora:crossings:high_supply`` and
-``hacora:crossings:hot_noise``.
+``hacora:crossings:hot_noise``, and the failing point is named in
+``hacora:crossings:decision``.

@@ -4,9 +4,9 @@ Hacora sizes, draws and signs off dynamic latched comparators for a SAR ADC on
 SKY130 at a 1.2 V supply, with sky130_fd_pr__nfet_01v8_lvt and
 sky130_fd_pr__pfet_01v8_lvt devices (L of at least 0.35 um) and the models of
 libs.tech/combined/sky130.lib.spice. The first block is `double_tail`, a
-double-tail comparator with a complementary first stage. Its rows of fingers
-are sized by hand for now (doc/sizing/double_tail.md). The second block,
-`modified_latch`, is not built yet.
+double-tail comparator with a complementary first stage. Its finger counts
+are a first cut (doc/sizing/double_tail.md) that Hacora's sizing will replace.
+The second block, `modified_latch`, is not built yet.
 
 ## Commands
 

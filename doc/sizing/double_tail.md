@@ -1,0 +1,132 @@
+# double_tail first-cut sizing
+
+This is a first cut. The finger counts in designs/double_tail.tcl were set by
+hand estimates and a handful of schematic runs, and Hacora's sizing will
+replace them once the tables and the model exist. The cut meets the decision
+time at every corner after extraction, but it misses the common-mode, energy
+and area rows, as listed below.
+
+## Circuit
+
+The cell is a double tail with a complementary first stage.
+
+- An nfet pair (gates inp and inn) discharges fn and fp from vdd through the
+  nfet tail, which is on while clk is high. Pfet switches on clk precharge fn
+  and fp during reset.
+- A pfet pair (gates inp and inn) charges qp and qn from ground through the
+  pfet tail, which is on while clkb is low. Nfet switches on clkb discharge qp
+  and qn during reset.
+- Two nfets (Mx) with gates qn and qp pull fn and fp down, so the pfet pair
+  helps the nfet pair in the same sense. Their sources sit on tn, the nfet
+  pair's tail node, and not on vss. With the sources on vss, Mx kept pulling
+  fn and fp down at the start of reset, against the precharge, until clkb rose
+  and cleared qn and qp. That fight cost about 60 fJ per decision in the
+  schematic runs.
+- Two nfets (MR) with gates fn and fp hold outp and outn low while fn and fp
+  are high. As fn and fp fall, MR releases the outputs, and a cross-coupled
+  latch, fed by a pfet tail on clkb, regenerates.
+- An inverter inside the cell makes clkb from clk.
+
+All devices are sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt
+at L = 0.35 um.
+
+## Devices
+
+| group | gate | fingers x width | total width |
+|---|---|---|---|
+| nfet input pair, each side | inp, inn | 6 x 2 um | 12 um |
+| pfet input pair, each side | inp, inn | 6 x 2 um | 12 um |
+| nfet tail | clk | 2 x 1 um | 2 um |
+| pfet tail | clkb | 14 x 1 um | 14 um |
+| fn, fp precharge, each | clk | 2 x 1 um | 2 um |
+| qn, qp reset, each | clkb | 2 x 1 um | 2 um |
+| Mx, each | qn, qp | 2 x 1 um | 2 um |
+| MR, each | fn, fp | 2 x 1 um | 2 um |
+| latch nfet, each side | outp, outn | 4 x 1 um | 4 um |
+| latch pfet, each side | outp, outn | 6 x 2 um | 12 um |
+| second-stage tail | clkb | 6 x 2 um | 12 um |
+| clock inverter | clk | 6 x 1 um nfet, 6 x 1 um pfet | 6 um each |
+| dummies | rail | one 2 um finger at each end of the four input rows | |
+
+## Hand estimates
+
+**Input pairs.** The architecture's exploratory mismatch figure is 6.8 mV for
+a 4 um by 0.35 um nfet pair, which is a Pelgrom coefficient of about
+6.8 x sqrt(1.4) = 8.0 mV um. With 12 um by 0.35 um (4.2 um2) per side, one
+pair contributes 8.0 / sqrt(4.2) = 3.9 mV, close to the 4.0 mV that the offset
+split gives to the first stage. The pfet pair gets the same gate area until
+the mismatch tables give its own coefficient. Each pair is drawn as two rows
+of six fingers in the pattern D A B B A A B D over D B A A B B A D, so both
+sides share one centroid.
+
+**Gate capacitance.** The clock-energy hand check (tests/clock_energy.sh)
+counts oxide and overlap capacitance from the kit's model parameters, which
+gives 56.1 fF for the 18 um of gate on clk, or 3.1 fF per um of width at
+L = 0.35 um. At that rate clkb carries 30 um of gate, about 94 fF, before any
+wiring. With its wiring (45 fF in the tt extraction), clkb is the largest
+switched node in the cell.
+
+**Energy.** Each switched node costs about C vdd^2 per decision (1.44 fJ per
+fF). We take the gate loads at 3.1 fF per um, drains at about 0.5 fF per um
+(junction and overlap together, an assumption until the tables exist) and the
+wiring from the tt extraction (clk 19 fF, fn 22 fF, qn 18 fF, outp 23 fF).
+The clock network (clk and clkb) then comes to about 320 fJ, the four
+first-stage nodes to about 200 fJ and the output that goes high to about
+130 fJ. That is about 650 fJ before the current that the second-stage tail
+draws through MR while fn and fp are still falling. The bench measures 889 fJ
+at tt. The estimate shows why the first cut misses the energy row by more
+than a factor of two. The wide pfet tails, which the slow corners need, load
+clkb, and the 0.35 um minimum length makes every gate heavy.
+
+**Tails and latch.** The tail and latch widths were chosen from schematic
+decision runs at tt, ss, fs and sf and vicm 0.5, 0.7 and 0.9 V, with the
+extracted wiring of the earlier layout lumped on each net. Those runs were
+exploratory and are not part of the repository. They showed the following,
+which the extracted runs below confirm:
+
+- A wide nfet tail makes fn and fp fall so fast at vicm 0.9 V that the latch
+  starts only after MR has released both outputs, and the decision is left to
+  layout asymmetry. After extraction, a 4 um nfet tail gave wrong decisions at
+  ss and sf at vicm 0.9 V. The 2 um tail limits the current there.
+- The pfet pair carries the decision at vicm 0.5 V, where the lvt nfet is in
+  weak inversion. A narrow pfet tail starves it, so the pfet tail is wide
+  (14 um).
+- A clock inverter of 2 um nfet let clkb fall 0.4 ns late at ss, which
+  delayed both the pfet pair and the latch. It is now 6 um.
+- A wider latch made the extracted cell slower at ss and vicm 0.7 V: 1.64 ns
+  with 6 nfet fingers per side and 1.56 ns with 8 pfet fingers per side,
+  against 1.54 ns as drawn.
+
+## Results
+
+Figures from `signoff run signoff/double_tail.toml` on the extracted layout
+(the `make test` run of the commit that set these counts), 1 mV input,
+250 MHz, 10 fF per output.
+
+| corner | delay at vicm 0.7 V | correct at vicm 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V |
+|---|---|---|
+| tt | 1.28 ns | all five |
+| ss | 1.54 ns | 0.5 V late (1.93 ns), 0.6 V late (1.95 ns), others correct |
+| ff | 1.06 ns | all five |
+| sf | 1.29 ns | 0.5 V late (1.74 ns), others correct |
+| fs | 1.34 ns | all five |
+
+| row | figure | specification | status |
+|---|---|---|---|
+| decision_time | 1.54 ns (ss) | at most 1.6 ns | met |
+| common_mode | 3 of 25 points miss | all correct | pending |
+| energy | 889 fJ (tt) | at most 400 fJ | pending |
+| area | 1520 um2 (27.35 by 54.81 um) | at most 900 um2 | pending |
+
+The three points that miss are slow, not wrong. Rerunning signoff's
+extracted deck at ss and vicm 0.5 V with vid set to 1, 2, 4 and 8 mV gave
+1.92, 1.75, 1.59 and 1.43 ns, so each halving of the input costs about
+0.17 ns. That is a regeneration time constant of about 0.25 ns, which is what
+the sizing has to shorten at the weak-pfet corners.
+
+## What the sizing must change
+
+- Shorten the latch time constant at ss and sf without loading clkb further,
+  for example by a smaller output wiring load rather than wider latch devices.
+- Bring the clock network down. It is about half of the energy.
+- Fewer and narrower rows, which is also the only way to the area row.
