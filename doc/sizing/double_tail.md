@@ -124,9 +124,36 @@ extracted deck at ss and vicm 0.5 V with vid set to 1, 2, 4 and 8 mV gave
 0.17 ns. That is a regeneration time constant of about 0.25 ns, which is what
 the sizing has to shorten at the weak-pfet corners.
 
+## Variants tried after extraction
+
+Each variant below changed one group of the cell as drawn, was tiled and run
+through signoff's spec check, and did worse on the common-mode row (3 of 25
+points missing as drawn).
+
+| variant | points missing | ss delay at vicm 0.7 V | energy at tt |
+|---|---|---|---|
+| as drawn | 3 | 1.54 ns | 889 fJ |
+| nfet tail 4 um | 6 | 1.51 ns | 841 fJ |
+| latch nfet 6 fingers per side | 5 | 1.64 ns | 920 fJ |
+| latch pfet 8 fingers per side | 4 | 1.56 ns | 921 fJ |
+| second-stage tail 16 um | 4 | 1.55 ns | 916 fJ |
+| clock inverter nfet 8 um | 6 | 1.59 ns | 924 fJ |
+| pfet tail 18 um | 4 | 1.55 ns | 888 fJ |
+| pfet input pair 16 um per side | 9 | 1.58 ns | 894 fJ |
+
+The nfet tail of 4 um missed at vicm 0.9 V by deciding wrongly. Rerunning
+its ss deck there with vid set to 1, 2 and 4 mV gave wrong decisions at 1 mV
+and correct but late ones at 2 mV (1.84 ns), which puts its systematic offset
+near 1 mV, as large as the test input. The wider pfet pair missed at vicm
+0.5 V even at tt and ff, which was not traced further. The extracted coupling
+of the cell as drawn differs between the two halves by up to 0.1 fF (for
+example fn to outn 0.63 fF against fp to outp 0.73 fF).
+
 ## What the sizing must change
 
 - Shorten the latch time constant at ss and sf without loading clkb further,
   for example by a smaller output wiring load rather than wider latch devices.
 - Bring the clock network down. It is about half of the energy.
 - Fewer and narrower rows, which is also the only way to the area row.
+- Margin against layout offset at 1 mV, which the tiler must help with by
+  drawing the two halves with equal coupling.
