@@ -50,11 +50,11 @@ at L = 0.35 um.
 
 ## Hand estimates
 
-**Input pairs.** The architecture's exploratory mismatch figure is 6.8 mV for
-a 4 um by 0.35 um nfet pair, which is a Pelgrom coefficient of about
+**Input pairs.** The exploratory mismatch run in "Comparator architecture"
+(Budgets) gave 6.8 mV for a 4 um by 0.35 um nfet pair, a Pelgrom coefficient of about
 6.8 x sqrt(1.4) = 8.0 mV um. With 12 um by 0.35 um (4.2 um2) per side, one
 pair contributes 8.0 / sqrt(4.2) = 3.9 mV, close to the 4.0 mV that the offset
-split gives to the first stage. The pfet pair gets the same gate area until
+budget of the same section gives to the pairs. The pfet pair gets the same gate area until
 the mismatch tables give its own coefficient. Each pair is drawn as two rows
 of six fingers in the pattern D A B B A A B D over D B A A B B A D, so both
 sides share one centroid.
