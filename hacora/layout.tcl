@@ -183,7 +183,7 @@ proc hacora::layout::plan {design} {
     foreach name $names {
         set spec [dict get $rows $name]
         set fingers [dict get $spec fingers]
-        # fingers stand on a common bottom edge; the row is as tall as its widest
+        # common bottom edge, row as tall as its widest; mixed widths fail DRC at the narrow gate pads
         set widths [lsort -real -decreasing [lmap finger $fingers {units::leaf [dict get $finger kind] width}]]
         set contacts [list [dict get [lindex $fingers 0] left]]
         foreach finger $fingers {
