@@ -4,14 +4,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := double_tail
 
-HACORA := cells/units.tcl hacora/pkgIndex.tcl hacora/design.tcl hacora/netlist.tcl bin/hacora
+HACORA := cells/units.tcl hacora/pkgIndex.tcl hacora/design.tcl hacora/netlist.tcl hacora/spec.tcl hacora/tables.tcl bin/hacora
+JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp
 
-.PHONY: all deps spec netlist layout update-views test signoff clean
+.PHONY: all deps spec tables tables-build netlist layout update-views test signoff clean
 .DELETE_ON_ERROR:
 
-all: layout
+all: tables layout
 
 # SET-UP
 deps: $(DEPS)
@@ -24,6 +25,25 @@ spec: $(CELLS:%=build/spec/%.json)
 build/spec/%.json: signoff/%.limits.toml | $(DEPS)
 	@mkdir -p $(@D)
 	python3 -c 'import json, sys, tomllib; json.dump(tomllib.load(open(sys.argv[1], "rb")), open(sys.argv[2], "w"), indent=1)' $< $@
+
+# TABLES
+# One ngspice run per corner and one per mismatch geometry, run in parallel.
+TABLE_CORNERS := tt ss ff sf fs
+MISMATCH_TABLES = $(shell tclsh bin/hacora tables mismatch-names)
+tables: | $(DEPS)
+	@bash scripts/timed.sh "make tables" $(MAKE) --no-print-directory -j$(JOBS) tables-build
+
+tables-build: build/tables/plots.stamp $(MISMATCH_TABLES:%=build/tables/%.csv)
+build/tables/sweep_%.stamp: $(HACORA) | $(DEPS)
+	@mkdir -p $(@D)
+	tclsh bin/hacora tables sweep $* $(@D)
+	@touch $@
+build/tables/mismatch_%.csv: $(HACORA) | $(DEPS)
+	@mkdir -p $(@D)
+	tclsh bin/hacora tables mismatch mismatch_$* $(@D)
+build/tables/plots.stamp: $(TABLE_CORNERS:%=build/tables/sweep_%.stamp) scripts/tables.gp
+	tclsh bin/hacora tables plots $(@D)
+	@touch $@
 
 # NETLIST
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -43,7 +63,7 @@ update-views: layout
 	for cell in $(CELLS); do cp build/netlist/$$cell.spice netlist/; cp build/lef/$$cell.lef lef/; done
 
 # TESTS AND SIGN-OFF
-test: layout spec
+test: layout spec tables
 	bash tests/run.sh $(CELLS)
 
 signoff: layout

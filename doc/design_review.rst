@@ -32,7 +32,8 @@ DR-07  high      one CI run under ``taskset -c 0,1``
 DR-08  medium    later work (``double_tail:spec:offset``, ``hacora:mc:500``)
 DR-09  medium    decision bench cases
 DR-10  medium    hand check of the clock energy term against the bench
-DR-11  medium    later work (``hacora:tables``)
+DR-11  medium    table lookups just past each grid edge; later work
+                 (``hacora:model:vx_vy_curve``)
 DR-12  medium    signoff's [[rebuilt]] entries
 R2-1   high      not built yet (``double_tail:spec:noise``)
 R2-2   medium    fixed, decision bench cases
@@ -213,9 +214,10 @@ and Vy test.
 The VSB grid now reaches 0.6 V, and a lookup outside the grid is an error
 rather than a clamp.
 
-The tables are not built yet. A unit test of an out-of-grid lookup and the Vx
-and Vy test against ngspice DC will cover it. It stays open as
-``hacora:tables``.
+The tables are built to VSB 0.6 V, and the table tests look up a point just
+past each edge of the grid (VGS, VDS and VSB, low and high) and expect an
+error. The Vx and Vy test against ngspice DC comes with the model and stays
+open as ``hacora:model:vx_vy_curve``.
 
 DR-12 Rebuilt views compared a file with itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

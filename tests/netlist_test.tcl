@@ -3,15 +3,7 @@ lappend auto_path $root
 package require hacora
 
 set cases [file join $root tests cases designs]
-set failures 0
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join $root tests check.tcl]
 proc refuses {name cell pattern} {
     if {[catch {hacora::read_design $cell $::cases} message]} {
         check "$name ($message)" {[string match $pattern $message]}
@@ -51,7 +43,4 @@ dict for {row spec} [dict get $design rows] {
 }
 check "double_tail instance count" {[llength [regexp -all -inline -line {^x\S+ } $text]] == $total}
 
-if {$failures} {
-    puts "$failures failed"
-    exit 1
-}
+finish

@@ -61,6 +61,8 @@ sign() {
 
 # TESTS
 run netlist tclsh tests/netlist_test.tcl
+run spec tclsh tests/spec_test.tcl
+run tables tclsh tests/tables_test.tcl
 run leaves leaves
 run leaves_defects leaves_defects
 run bench_cases bash tests/bench_cases.sh

@@ -12,8 +12,9 @@ The second block, `modified_latch`, is not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | installs missing Debian packages, writes the netlist, tiles the layout and writes GDS and LEF under build/ |
-| `make test` | the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
+| `make` | installs missing Debian packages, builds the device tables, writes the netlist, tiles the layout and writes GDS and LEF under build/ |
+| `make tables` | runs the ngspice sweeps and mismatch runs of every leaf geometry and writes the tables and their figures to build/tables/ (doc/tables.md), printing its time |
+| `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 
 ## Tools
