@@ -33,7 +33,7 @@ MISMATCH_TABLES = $(shell tclsh bin/hacora tables mismatch-names)
 tables: | $(DEPS)
 	@bash scripts/timed.sh "make tables" $(MAKE) --no-print-directory -j$(JOBS) tables-build
 
-tables-build: build/tables/plots.stamp $(MISMATCH_TABLES:%=build/tables/%.csv)
+tables-build: build/tables/plots.stamp
 build/tables/sweep_%.stamp: $(HACORA) | $(DEPS)
 	@mkdir -p $(@D)
 	tclsh bin/hacora tables sweep $* $(@D)
@@ -41,7 +41,7 @@ build/tables/sweep_%.stamp: $(HACORA) | $(DEPS)
 build/tables/mismatch_%.csv: $(HACORA) | $(DEPS)
 	@mkdir -p $(@D)
 	tclsh bin/hacora tables mismatch mismatch_$* $(@D)
-build/tables/plots.stamp: $(TABLE_CORNERS:%=build/tables/sweep_%.stamp) scripts/tables.gp
+build/tables/plots.stamp: $(TABLE_CORNERS:%=build/tables/sweep_%.stamp) $(MISMATCH_TABLES:%=build/tables/%.csv) scripts/tables.gp
 	tclsh bin/hacora tables plots $(@D)
 	@touch $@
 

@@ -1,7 +1,3 @@
-package require json
-package require huddle
-package require huddle::json
-
 namespace eval hacora::spec {
     variable top_keys {kind kit corner spec}
     variable corner_keys {name process vdd temp res cap}
@@ -23,6 +19,9 @@ proc hacora::spec::read {path} {
     if {![file readable $path]} {
         error "hacora: no specification $path (make spec writes it from signoff/CELL.limits.toml)"
     }
+    package require json
+    package require huddle
+    package require huddle::json
     set channel [open $path]
     set text [::read $channel]
     close $channel

@@ -138,8 +138,9 @@ the `make tables` run of the change that added this note.
 ## Rebuilding
 
 `make tables` runs the five corner sweeps and the 16 mismatch runs in
-parallel, one ngspice thread each, and then the figures. It prints its wall
-time and the processor time of all its children. On the build machine (8
+parallel, one ngspice thread each, and then draws the figures and prints the
+Pelgrom coefficients of every geometry. It prints its wall time and the
+processor time of all its children. On the build machine (8
 cores) it took 28 s of wall time and 206 processor seconds, within the
 4 core-minutes that "Comparator architecture", Budgets, gives the tables. A
 sweep takes about 18 processor seconds and a mismatch run about 6.
