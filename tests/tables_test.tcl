@@ -31,7 +31,9 @@ set charge 1.602176634e-19
 # One device at one bias point in its own deck, with its own drive of each
 # terminal: the operating point, three AC runs at 100 MHz for the gate,
 # drain and source capacitances, and the drain current noise at 1 GHz
-# through a current-controlled voltage source of 1 ohm.
+# through a current-controlled voltage source of 1 ohm. With the gate at 0 V
+# the drain-bulk capacitance of a bulk-driven AC run is almost all junction,
+# which checks cbd.
 proc direct {corner device w l vgs vds vsb} {
     set sign [expr {[string match nfet* $device] ? 1 : -1}]
     set area [expr {$w * $units::column / 2}]
@@ -60,6 +62,8 @@ proc direct {corner device w l vgs vds vsb} {
         "alter @vd\[acmag\] = 0" "alter @vs\[acmag\] = 1" "ac lin 1 1e8 1e8" \
         "let c = imag(i(vg)) / $omega" "echo cgs \$&c" \
         "noise v(n) vg lin 1 1e9 1e9" "let s = onoise_spectrum * onoise_spectrum" "echo sid \$&s" \
+        "alter @vs\[acmag\] = 0" "alter @vb\[acmag\] = 1" "alter vg dc = 0" "ac lin 1 1e8 1e8" \
+        "let c = imag(i(vd)) / $omega" "echo cbd_off \$&c" \
         "echo direct done" ".endc" ".end"] \n]
     set path [file join $folder deck.sp]
     set channel [open $path w]
@@ -70,7 +74,7 @@ proc direct {corner device w l vgs vds vsb} {
         error "direct run in $folder did not finish"
     }
     set result {}
-    foreach name {id gm gds gmb cgg cdd cgd cgs sid} {
+    foreach name {id gm gds gmb cgg cdd cgd cgs sid cbd_off} {
         if {![regexp -line "^$name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
             error "direct run in $folder gave no $name"
         }
@@ -93,6 +97,8 @@ foreach {corner device w l vgs vds vsb} {
     foreach {name tolerance} {id 0.01 gm 0.02 gds 0.05 gmb 0.03 cgg 0.02 cdd 0.05 cgd 0.05 cgs 0.03 sid 0.03} {
         near "$where $name" [dict get $value $name] [dict get $reference $name] $tolerance
     }
+    near "$where cbd at vgs 0 against the drain-bulk AC capacitance" \
+        [dict get [hacora::tables::at $table 0 $vds $vsb cbd] cbd] [dict get $reference cbd_off] 0.05
 }
 
 # WEAK INVERSION

@@ -152,7 +152,8 @@ tests/tables_test.tcl checks the tables against their own sources.
 - A point between grid nodes (nfet 2 by 0.35 um at tt, pfet 1 by 0.5 um at
   ss) against a separate deck of the same device with its own drive of each
   terminal. id must agree within 1%, gm within 2% and the other columns
-  within 3 to 5%.
+  within 3 to 5%. cbd is checked at VGS 0, where the drain-bulk capacitance
+  of a bulk-driven AC run is almost all junction, within 5%.
 - gm/ID at VGS 0.125 V against 1/(n UT), with n from the slope of id between
   the nodes at 0.10 and 0.15 V, within 3%.
 - A_vt of the 2 by 0.35 um nfet against the exploratory 6.8 mV (within 20%)
