@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := double_tail
 
-HACORA := cells/units.tcl hacora/pkgIndex.tcl hacora/design.tcl hacora/netlist.tcl hacora/spec.tcl hacora/tables.tcl bin/hacora
+HACORA := cells/units.tcl hacora/pkgIndex.tcl hacora/design.tcl hacora/netlist.tcl hacora/spec.tcl hacora/tables.tcl bin/hacora benches/spiceinit
 JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp

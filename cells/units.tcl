@@ -52,8 +52,11 @@ proc units::model {polarity} {
 
 # Diffusion of one finger: half of each contact column it shares.
 proc units::diffusion {kind} {
+    return [width_diffusion [leaf $kind width]]
+}
+
+proc units::width_diffusion {width} {
     variable column
-    set width [leaf $kind width]
     set half [expr {$column / 2.0}]
     return [list area [format %.4g [expr {$half * $width}]] perimeter [format %.4g [expr {$width + 2 * $half}]]]
 }

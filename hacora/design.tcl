@@ -2,6 +2,20 @@ namespace eval hacora {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# SHARED
+proc hacora::load_units {} {
+    variable root
+    if {![namespace exists ::units]} {
+        uplevel #0 [list source [file join $root cells units.tcl]]
+    }
+}
+
+# The model library of a kit folder under PDK_ROOT (default /opt/pdk).
+proc hacora::model_library {{folder sky130A}} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return [file join $pdk $folder libs.tech combined sky130.lib.spice]
+}
+
 # DESIGN FILE
 # Reads designs/CELL.tcl and cells/units.tcl and returns a dict with the
 # cell, its ports and its rows expanded into fingers.
@@ -14,9 +28,7 @@ proc hacora::read_design {cell {folder ""}} {
     if {![file readable $path]} {
         error "hacora: no design file $path"
     }
-    if {[namespace exists ::units] == 0} {
-        uplevel #0 [list source [file join $root cells units.tcl]]
-    }
+    load_units
     set scope [interp create -safe]
     try {
         if {[catch {$scope invokehidden source $path} message]} {

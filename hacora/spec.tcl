@@ -19,14 +19,13 @@ proc hacora::spec::read {path} {
     if {![file readable $path]} {
         error "hacora: no specification $path (make spec writes it from signoff/CELL.limits.toml)"
     }
-    package require json
     package require huddle
     package require huddle::json
     set channel [open $path]
     set text [::read $channel]
     close $channel
-    if {[catch {::json::json2dict $text} data] || [catch {dict size $data}]
-        || [catch {::huddle::json2huddle $text} typed]} {
+    if {[catch {::huddle::json2huddle $text} typed]
+        || [catch {::huddle get_stripped $typed} data] || [catch {dict size $data}]} {
         error "hacora: $path is not a readable specification (garbled JSON)"
     }
 
@@ -94,8 +93,7 @@ proc hacora::spec::check_kit {path kit} {
     if {![dict exists $kits $kit]} {
         error "hacora: $path names kit '$kit', which is not on this machine"
     }
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set library [file join $root [dict get $kits $kit] libs.tech combined sky130.lib.spice]
+    set library [hacora::model_library [dict get $kits $kit]]
     if {![file readable $library]} {
         error "hacora: $path names kit '$kit', but $library is not on this machine"
     }
@@ -176,7 +174,7 @@ proc hacora::spec::read_row {path name row corners} {
         unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]]
 }
 
-# json2dict gives a quoted number and a number alike, so the limits are
+# The stripped data gives a quoted number and a number alike, so the limits are
 # also checked against huddle's types in hacora::spec::read.
 proc hacora::spec::number {path what key value} {
     if {![string is double -strict $value]} {

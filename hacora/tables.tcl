@@ -25,19 +25,13 @@ namespace eval hacora::tables {
 }
 
 # GEOMETRY
-proc hacora::tables::units {} {
-    if {![namespace exists ::units]} {
-        uplevel #0 [list source [file join $hacora::root cells units.tcl]]
-    }
-}
-
 proc hacora::tables::devices {} {
-    units
+    hacora::load_units
     return [lmap polarity {n p} {string map {sky130_fd_pr__ ""} [units::model $polarity]}]
 }
 
 proc hacora::tables::polarity {device} {
-    units
+    hacora::load_units
     foreach polarity {n p} {
         if {"sky130_fd_pr__$device" eq [units::model $polarity]} {
             return $polarity
@@ -48,7 +42,7 @@ proc hacora::tables::polarity {device} {
 
 # Every drawn finger width of one polarity, in um.
 proc hacora::tables::widths {polarity} {
-    units
+    hacora::load_units
     set widths {}
     dict for {kind leaf} $units::leaves {
         if {[dict get $leaf polarity] eq $polarity} {
@@ -84,8 +78,7 @@ proc hacora::tables::instance {device w l} {
 }
 
 proc hacora::tables::library {} {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set path [file join $root sky130A libs.tech combined sky130.lib.spice]
+    set path [hacora::model_library]
     if {![file readable $path]} {
         error "hacora: no model library $path"
     }
@@ -94,10 +87,9 @@ proc hacora::tables::library {} {
 
 # The leaf's own diffusion, so that the binned model and the junctions match the layout.
 proc hacora::tables::device_line {name drain gate source bulk device w l} {
-    variable lengths
-    set half [expr {$units::column / 2.0}]
-    set area [format %.4g [expr {$half * $w}]]
-    set perimeter [format %.4g [expr {$w + 2 * $half}]]
+    set diffusion [units::width_diffusion $w]
+    set area [dict get $diffusion area]
+    set perimeter [dict get $diffusion perimeter]
     return "$name $drain $gate $source $bulk sky130_fd_pr__$device w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
@@ -199,14 +191,21 @@ proc hacora::tables::sweep_deck {corner folder} {
 }
 
 # NGSPICE
-# Fails on a non-zero exit, on any error line and on a missing end marker.
+# Runs in the folder with the kit's compatibility mode, as the sign-off
+# benches do. Fails on a non-zero exit, on any error line and on a missing
+# end marker.
 proc hacora::tables::ngspice {folder deck marker} {
     set path [file join $folder deck.sp]
     set log [file join $folder ngspice.log]
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
-    if {[catch {exec ngspice -b $path >& $log} message]} {
+    file copy -force [file join $hacora::root benches spiceinit] [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    cd $here
+    if {$failed} {
         error "hacora: ngspice failed in $folder ($message), see $log"
     }
     set channel [open $log]

@@ -99,7 +99,7 @@ for cell in "$cases"/*.spice; do
         sed -n 's/^\* param /.param /p' "$cell"
         echo ".end"
     } > "$folder/run.sp"
-    echo "set ngbehavior=hsa" > "$folder/.spiceinit"
+    cp "$root/benches/spiceinit" "$folder/.spiceinit"
 
     if ! (cd "$folder" && ngspice -b run.sp > run.log 2>&1); then
         report "$name" "ngspice failed, see $folder/run.log"

@@ -22,8 +22,8 @@ set work [file join $root build test tables]
 file delete -force $work
 file mkdir $work
 hacora::tables::set_folder $tables
-hacora::tables::units
-set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+hacora::load_units
+set library [hacora::model_library]
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
 
@@ -64,15 +64,11 @@ proc direct {corner device w l vgs vds vsb} {
         "noise v(n) vg lin 1 1e9 1e9" "let s = onoise_spectrum * onoise_spectrum" "echo sid \$&s" \
         "alter @vs\[acmag\] = 0" "alter @vb\[acmag\] = 1" "alter vg dc = 0" "ac lin 1 1e8 1e8" \
         "let c = imag(i(vd)) / $omega" "echo cbd_off \$&c" \
-        "echo direct done" ".endc" ".end"] \n]
-    set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts $channel $deck
+        "echo direct done" ".endc" ".end" ""] \n]
+    hacora::tables::ngspice $folder $deck "direct done"
+    set channel [open [file join $folder ngspice.log]]
+    set output [read $channel]
     close $channel
-    set output [exec ngspice -b $path 2>@1]
-    if {[string first "direct done" $output] < 0} {
-        error "direct run in $folder did not finish"
-    }
     set result {}
     foreach name {id gm gds gmb cgg cdd cgd cgs sid cbd_off} {
         if {![regexp -line "^$name (\\S+)\$" $output -> value] || ![string is double -strict $value]} {

@@ -26,7 +26,8 @@ source by VGS and VDS and the bulk sits above it by VSB, and id is the
 magnitude of the drain current.
 
 All 16 geometries sit in one circuit, so one ngspice run serves a corner and
-the model library is read once. At every bias point the run does a DC
+the model library is read once. Every run uses the kit's compatibility mode
+(ngbehavior=hsa) and skips the model check, as the sign-off benches do. At every bias point the run does a DC
 operating point, an AC analysis at 1 MHz and 100 MHz and a noise analysis at
 1 GHz. Each analysis saves only the vectors that are written out, because
 ngspice otherwise spends most of the run building the vectors of every node.
@@ -69,31 +70,32 @@ signed and is negative where sigma falls with current.
 
 | device | W (um) | L (um) | A_vt (mV um) | A_beta (% um) | sigma at 0.5, 2, 8 uA/um (mV) |
 |---|---|---|---|---|---|
-| nfet | 1 | 0.35 | 7.19 | -1.08 | 12.13, 12.11, 12.06 |
-| nfet | 1 | 0.5 | 7.29 | -0.70 | 10.31, 10.29, 10.27 |
-| nfet | 1 | 0.7 | 7.64 | 0.53 | 9.14, 9.14, 9.16 |
-| nfet | 1 | 1.0 | 7.42 | 0.84 | 7.44, 7.45, 7.52 |
-| nfet | 2 | 0.35 | 7.97 | -0.63 | 9.52, 9.52, 9.51 |
-| nfet | 2 | 0.5 | 7.28 | 0.63 | 7.28, 7.29, 7.30 |
-| nfet | 2 | 0.7 | 8.04 | 0.85 | 6.81, 6.81, 6.85 |
-| nfet | 2 | 1.0 | 8.04 | 0.94 | 5.70, 5.70, 5.75 |
-| pfet | 1 | 0.35 | 12.98 | -3.93 | 21.57, 20.41, 17.99 |
-| pfet | 1 | 0.5 | 12.82 | -3.65 | 17.89, 16.66, 14.36 |
-| pfet | 1 | 0.7 | 13.65 | -3.55 | 16.17, 14.87, 12.78 |
-| pfet | 1 | 1.0 | 12.41 | -2.87 | 12.37, 11.21, 9.64 |
-| pfet | 2 | 0.35 | 13.74 | -4.15 | 16.13, 15.30, 13.53 |
-| pfet | 2 | 0.5 | 13.35 | -3.71 | 13.17, 12.45, 11.05 |
-| pfet | 2 | 0.7 | 13.26 | -3.27 | 11.12, 10.43, 9.29 |
-| pfet | 2 | 1.0 | 14.68 | -3.12 | 10.37, 9.63, 8.66 |
+| nfet | 1 | 0.35 | 7.27 | -1.09 | 12.27, 12.25, 12.20 |
+| nfet | 1 | 0.5 | 7.88 | -0.75 | 11.14, 11.12, 11.10 |
+| nfet | 1 | 0.7 | 7.34 | 0.52 | 8.78, 8.78, 8.80 |
+| nfet | 1 | 1.0 | 7.84 | 0.88 | 7.85, 7.86, 7.93 |
+| nfet | 2 | 0.35 | 7.33 | -0.57 | 8.75, 8.75, 8.74 |
+| nfet | 2 | 0.5 | 7.37 | 0.67 | 7.38, 7.38, 7.40 |
+| nfet | 2 | 0.7 | 7.26 | 0.74 | 6.15, 6.15, 6.18 |
+| nfet | 2 | 1.0 | 6.84 | 0.80 | 4.85, 4.85, 4.89 |
+| pfet | 1 | 0.35 | 13.67 | -4.13 | 22.71, 21.49, 18.94 |
+| pfet | 1 | 0.5 | 13.98 | -3.98 | 19.50, 18.15, 15.63 |
+| pfet | 1 | 0.7 | 11.91 | -3.09 | 14.11, 12.97, 11.15 |
+| pfet | 1 | 1.0 | 13.18 | -3.05 | 13.14, 11.90, 10.25 |
+| pfet | 2 | 0.35 | 14.01 | -4.22 | 16.44, 15.59, 13.80 |
+| pfet | 2 | 0.5 | 13.90 | -3.87 | 13.72, 12.97, 11.51 |
+| pfet | 2 | 0.7 | 13.33 | -3.29 | 11.18, 10.49, 9.34 |
+| pfet | 2 | 1.0 | 13.05 | -2.77 | 9.22, 8.56, 7.69 |
 
-The nfet figures follow the library's own threshold mismatch (5.456 mV um per
-device, so 7.72 mV um for a pair) within the sampling error of 200 pairs. The
-2 by 0.35 um nfet gives 6.74 mV for a 4 by 0.35 um pair, against the 6.8 mV
-of the exploratory run in "Comparator architecture", Budgets. The pfet does
-not follow a threshold-only model. Its sigma is about 0.85 times the
-library's 15.4 mV um for a pair in weak inversion and falls by another 15 to
-20% at 8 uA/um, so the offset model should read the pfet sigma at its
-operating current rather than from A_vt alone.
+The sigma of one table carries a sampling error of about 5%, so the
+geometries scatter. The nfet A_vt lies between 6.84 and 7.88 mV um, against
+the library's own threshold mismatch of 5.456 mV um per device (7.72 mV um
+for a pair). The 2 by 0.35 um nfet gives 6.19 mV for a 4 by 0.35 um pair,
+against the 6.8 mV of the exploratory run in "Comparator architecture",
+Budgets. The pfet does not follow a threshold-only model. Its sigma is 0.77
+to 0.9 times the library's 15.4 mV um for a pair in weak inversion and falls
+by another 15 to 20% at 8 uA/um, so the offset model should read the pfet
+sigma at its operating current rather than from A_vt alone.
 
 ## Lookup
 
@@ -141,9 +143,13 @@ the `make tables` run of the change that added this note.
 parallel, one ngspice thread each, and then draws the figures and prints the
 Pelgrom coefficients of every geometry. It prints its wall time and the
 processor time of all its children. On the build machine (8
-cores) it took 28 s of wall time and 206 processor seconds, within the
-4 core-minutes that "Comparator architecture", Budgets, gives the tables. A
-sweep takes about 18 processor seconds and a mismatch run about 6.
+cores) it took 28 to 44 s of wall time and 206 to 254 processor seconds, and
+under `taskset -c 0,1` about 100 s and 189 to 195 processor seconds. The
+two-core figure is within the 4 core-minutes that "Comparator architecture",
+Budgets, gives the tables. With eight runs at once each run is slower, and
+several eight-core runs went past 240 processor seconds. A sweep takes about
+18 processor seconds and a mismatch run about 6, of which reading the model
+library is about 4.
 
 ## Tests
 
