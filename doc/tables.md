@@ -144,7 +144,7 @@ parallel, one ngspice thread each, and then draws the figures and prints the
 Pelgrom coefficients of every geometry. It prints its wall time and the
 processor time of all its children. On the build machine (8
 cores) it took 28 to 44 s of wall time and 206 to 254 processor seconds, and
-under `taskset -c 0,1` about 100 s and 189 to 195 processor seconds. The
+under `taskset -c 0,1` 98 to 114 s and 189 to 219 processor seconds. The
 two-core figure is within the 4 core-minutes that "Comparator architecture",
 Budgets, gives the tables. With eight runs at once each run is slower, and
 several eight-core runs went past 240 processor seconds. A sweep takes about
