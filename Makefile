@@ -9,7 +9,7 @@ JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp
 
-.PHONY: all deps spec tables tables-build netlist layout update-views test signoff clean
+.PHONY: all deps spec tables tables-build netlist layout update-views test signoff mc clean
 .DELETE_ON_ERROR:
 
 all: tables layout
@@ -68,6 +68,23 @@ test: layout spec tables
 
 signoff: layout
 	for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+
+# MONTE CARLO
+# signoff runs one sample on every core it may use, so on a shared machine run this under taskset.
+# It exits 1 when the offset row misses its limit, so its status is left to the reader, which
+# fails on any sample without its figures.
+MC_SAMPLES := 500
+MC_COMMAND := signoff sim signoff/double_tail.toml offset --samples $(MC_SAMPLES)
+MC_RUNS := build/signoff/double_tail.sim.offset
+mc: layout
+	rm -rf $(MC_RUNS) build/mc
+	@mkdir -p build/mc
+	-bash scripts/timed.sh "$(MC_COMMAND)" $(MC_COMMAND) > build/mc/double_tail_sim.log 2>&1
+	@tail -n 4 build/mc/double_tail_sim.log
+	python3 scripts/mc_report.py --runs $(MC_RUNS)/spec/offset --samples $(MC_SAMPLES) --corner tt \
+		--command "$(MC_COMMAND)" --out build/mc/double_tail
+	gnuplot -e "data='build/mc/double_tail_vos.dat'; image='build/mc/double_tail_vos.png'; \
+		heading='double_tail vos_mv, $(MC_SAMPLES) mismatch samples at tt'" scripts/mc_histogram.gp
 
 clean:
 	rm -rf build

@@ -51,8 +51,9 @@ while k lt 8
   let sensed = sign*outdiff
 
   * A failed meas leaves its vector as it was and ngspice goes on, so every one starts wrong.
+  * The drop starts at never, because finding no fall back through vdd/2 is the good outcome.
   let cross$&k = rise + period
-  let least$&k = 0
+  let drop$&k = rise + period
   let outp$&k = half
   let outn$&k = half
   let endp$&k = supply
@@ -61,9 +62,10 @@ while k lt 8
   * DECISION
   meas tran cross$&k when sensed=$&half rise=1 from=$&rise to=$&fall
   let at = cross$&k
-  if at lt fall
-    meas tran least$&k min sensed from=$&at to=$&fall
-  end
+  * The loss window opens at the clock edge, where the difference is still below vdd/2, and not
+  * at the crossing, whose substituted time has six digits and can land before the last point
+  * under vdd/2. The first fall through vdd/2 then always follows the crossing.
+  meas tran drop$&k when sensed=$&half fall=1 from=$&rise to=$&fall
   meas tran outp$&k find v(outp) at=$&fall
   meas tran outn$&k find v(outn) at=$&fall
   let high = outp$&k
@@ -77,7 +79,7 @@ while k lt 8
 
   * VERDICT
   let delay = at - rise
-  let ok = (at le deadline) * (least$&k ge half) * (high gt 0.9*supply) * (low lt 0.1*supply)
+  let ok = (at le deadline) * (drop$&k gt fall) * (high gt 0.9*supply) * (low lt 0.1*supply)
   let ok = ok * (endp$&k lt 0.1*supply) * (endn$&k lt 0.1*supply)
   let correct = correct * ok
   if delay gt worst

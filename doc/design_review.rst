@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan in "Comparator architecture" has been read by two reviews. The first
-is "Design review of the comparator architecture". It raised twelve findings
-(DR-01 to DR-12), and the plan now carries the fix for each. A second review
-read the plan and the specification without simulating and raised four more
-cases, which we call R2-1 to R2-4.
+The plan in "Comparator architecture" has been read by three reviews. The
+first is "Design review of the comparator architecture". It raised twelve
+findings (DR-01 to DR-12), and the plan now carries the fix for each. A second
+review read the plan and the specification without simulating and raised four
+more cases, which we call R2-1 to R2-4. A third review, in the same document,
+read the plan as changed after the first cut and raised DR-13 to DR-17. This
+page carries DR-13 and DR-16, which concern the noise bench. DR-14, DR-15 and
+DR-17 concern the layout and come with it.
 
 This page tracks each case with its failure, its severity, the fix and what
 covers it. The first cut builds the decision bench, its cases and the sign-off
@@ -22,24 +25,26 @@ Case   Severity  Covered by
 =====  ========  ==============================================================
 DR-01  high      signoff's common_mode row at five corners
 DR-02  high      later work (``hacora:model:double_tail``)
-DR-03  high      later work (``hacora:noise:static_case``,
-                 ``double_tail:spec:noise``)
-DR-04  high      later work (``hacora:noise:static_case``,
-                 ``double_tail:spec:noise``)
+DR-03  high      static case in ``make test``; later work
+                 (``hacora:noise:static_case``)
+DR-04  high      ``tests/noise_repeat.sh``, noise row at five corners
 DR-05  high      later work (``hacora:crossings:decision``)
 DR-06  high      later work (``hacora:sizing``)
 DR-07  high      one CI run under ``taskset -c 0,1``
-DR-08  medium    later work (``double_tail:spec:offset``, ``hacora:mc:500``)
-DR-09  medium    decision bench cases
+DR-08  medium    signoff's offset row at tt with 40 samples; ``make mc`` with 500
+DR-09  medium    decision bench cases, noise bench refusals
 DR-10  medium    hand check of the clock energy term against the bench
 DR-11  medium    table lookups just past each grid edge; later work
                  (``hacora:model:vx_vy_curve``)
 DR-12  medium    signoff's [[rebuilt]] entries
-R2-1   high      not built yet (``double_tail:spec:noise``)
+R2-1   high      noise bench (``tests/noise_test.tcl``, sign-off's noise row);
+                 later work (``hacora:noise:static_case``)
 R2-2   medium    fixed, decision bench cases
-R2-3   high      not built yet (``double_tail:spec:noise``)
-R2-4   high      not built yet (``hacora:crossings:high_supply``,
-                 ``hacora:crossings:hot_noise``)
+R2-3   high      probit tests with a known split (``tests/noise_test.tcl``)
+R2-4   high      noise at 125 C run once; later work
+                 (``hacora:crossings:high_supply``)
+DR-13  high      extracted noise corner timed, CI timed under ``taskset -c 0,1``
+DR-16  medium    probit tests with a known split (``tests/noise_test.tcl``)
 =====  ========  ==============================================================
 
 First review
@@ -95,9 +100,13 @@ latch outputs at reset, and the sources are sized at that point
 ("Comparator architecture", Benches, Noise). The static check then confirms
 only their amplitude.
 
-The noise bench and its static case are not built yet. The static case in
-``make test`` and the noise bench will cover this finding, which stays open as
-``hacora:noise:static_case`` and ``double_tail:spec:noise``.
+The static case is built (hacora/noise.tcl). Its transient with the two input
+sources alone runs in ``make test`` at tt on the schematic and read the
+first-stage output 5.2% under its .noise total in the last run, within the
+10% bound, and the noise bench sizes its sources at the same point at every
+corner. The static point of the plan does not describe this cell's second
+stage, whose outputs have left their reset level when fn crosses mid-swing.
+That part stays open as ``hacora:noise:static_case``.
 
 DR-04 trnoise does not repeat under a fixed seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -108,12 +117,12 @@ figures would move on landings that change nothing. A trnoise step of 40 or
 50 ps also stopped ngspice with "timestep too small" against the 50 ps clock
 edges.
 
-The bench uses trrandom Gaussian sources with a 37 ps step, steps the S-curve
-levels inside one transient, and the README notes the substitution.
+The bench uses trrandom Gaussian sources with a 137 ps step (DR-13), steps the
+S-curve levels inside one transient, and the README notes the substitution.
 
-This is not built yet. Two runs of the noise bench at tt that must give the
-same sigma_mv, and the noise bench at all five corners, will cover it. It
-stays open under the same rows as DR-03.
+Covered by ``tests/noise_repeat.sh``, which runs the bench a second time on the
+inputs of sign-off's tt run and expects the same sigma_mv, and by the noise
+bench at all five corners in sign-off.
 
 DR-05 Crossings at the nominal common mode pass where the cell breaks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -170,9 +179,11 @@ A split of 4.5 mV from the pairs and 3.5 mV from the second stage gives
 The split is now 4.0 mV and 2.6 mV (4.8 mV in all), with about 4 um2 of gate
 per side for each pair, and the sizing aims at 4.9 mV (a 22% margin).
 
-The offset row at tt with 40 samples and ``make mc`` with 500 will cover it.
-Neither exists yet, and the finding stays open as ``double_tail:spec:offset``
-and ``hacora:mc:500``.
+The offset row at tt with 40 samples covers it (5.34 mV on the first cut,
+met). ``make mc`` (``signoff sim signoff/double_tail.toml offset --samples
+500``) gave a sigma of 5.53 mV, 5.21 to 5.90 mV at 95% (doc/offset.md). Both
+meet the specification's 6 mV but not the 4.9 mV that the sizing aims at,
+which stays with ``hacora:sizing``.
 
 DR-09 A failed measure keeps its previous value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,8 +198,18 @@ period and to wrong before they run. The noise bench fails on any "failed" or
 
 The decision bench is built in the first cut, with bench cases for a late
 decision, an unreset output and a wrong sense, each of which must give
-``correct = 0``. The noise bench half comes with the noise bench and stays
-open under the same rows as DR-03.
+``correct = 0``. The noise bench fails on any "failed" or "Error" line and on
+fewer than 900 counted decisions, and prints no figure then.
+
+The decision must also hold until the falling edge. The bench looks for a fall
+of the output difference back through vdd/2 between the rising and the falling
+clock edge, and not for the least difference after the crossing, because
+ngspice substitutes the crossing time with six significant digits and a window
+opened there could start before the last point under vdd/2. Probes failed
+correct, on-time decisions on that rounding alone (ss, -40 C, 1.26 V and vicm
+0.9 V among them). The bench cases include a stand-in whose crossing lies
+1.7 fs after such a point (correct) and one that falls back for 20 ps just
+after its crossing (``correct = 0``).
 
 DR-10 The clock's energy is returned to an ideal source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,8 +274,14 @@ that misses it.
 The rule is that the noise bench must also inject second-stage and latch noise
 and a fresh kT/C sample on each reset node each cycle, held to the same limit.
 
-Not built yet. The rule stands in the reason of the pending row
-``double_tail:spec:noise``, which stays open until the noise bench exists.
+Fixed. The static case finds the density of the second-stage devices and the
+latch at the output holders and refers it to the input through the
+second stage's transconductance times the first-stage gain. Each reset node's
+kT/C (fn, fp, qn, qp, outp, outn), sized from its capacitance in the netlist
+under test, is added to the input as a fresh Gaussian value every cycle.
+``tests/noise_test.tcl`` checks a kT/C term and its referral by hand and that
+MR and the latch reach the second-stage output. How well the static point
+describes the second stage is open as ``hacora:noise:static_case``.
 
 R2-2 Invalid logic levels count as correct
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -295,8 +322,11 @@ The rule is that an uncounted cycle with a large input of alternating sign
 precedes each counted S-curve decision. The noise line of the CI budget must
 allow for the extra cycles.
 
-Not built yet. The rule stands in the reason of the pending row
-``double_tail:spec:noise``.
+Fixed in a different way, which the later review allows (DR-16). The levels
+follow a shuffled order, so the decision before any level is high about as
+often as low, and the fit has one sigma and two means split by that decision.
+An uncounted cycle would have doubled the run time. The bench prints the split
+as ``hysteresis_mv``. The probit tests cover the split.
 
 R2-4 The crossings skip 1.26 V and hot noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -319,9 +349,55 @@ We ran the shortest simulation of the first case, the extracted decision
 bench of the first cut at fs, -40 C and vicm 0.5 V. It took 1.24 ns at
 1.26 V and 1.62 ns at 1.14 V, where it misses. In this cell the pfet pair
 carries vicm 0.5 V, so the high supply is not the slow end there, but the
-low-supply point fails and the other corners were not run. The hot-noise
-case needs the noise bench.
+low-supply point fails and the other corners were not run.
 
-Not built yet. It stays open as ``hacora:crossings:high_supply`` and
-``hacora:crossings:hot_noise``, and the failing point is named in
-``hacora:crossings:decision``.
+The noise bench ran once at 125 C on the extracted first cut
+(``signoff sim signoff/double_tail.toml noise --corner tt --at temp=125`` and
+the same at ff). It read 0.420 mV at tt and 0.456 mV at ff, within the 0.8 mV
+row, so the hot-noise half is closed. The supply crossings are not built and
+stay open as ``hacora:crossings:high_supply``, and the failing point is named
+in ``hacora:crossings:decision``.
+
+Third review
+------------
+
+DR-13 The noise bench takes CI past 60 minutes on 2 cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On a schematic double tail at tt, 200 cycles with 37 ps trrandom sources took
+21 s with the two input sources and 62 to 85 s with sources on the tails, fn,
+fp and the outputs, because every trrandom step is a breakpoint. At 1,800
+cycles per corner the sources the plan asked for needed 560 to 770 s, and CI
+about 69 minutes on 2 cores. A per-cycle kT/C source on a reset node also
+stopped ngspice with "timestep too small".
+
+Severity is high, because CI could not finish within its bound.
+
+Fixed. Every group's noise and the reset samples are referred to the two input
+pins through the static case's gain, the white steps are 137 ps long and sit
+0.5 ps off the 25 ps grid of the other edges, the reset samples ride on the
+level sources, and the S-curve uses the natural previous decision, so 916
+cycles serve 915 counted decisions. One extracted corner takes 160 to 190 s of
+wall time on one core (doc/noise.md).
+
+Covered by the timed extracted corner and by one CI run on a clean clone under
+``taskset -c 0,1``.
+
+DR-16 Hysteresis makes the noise row read high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Decisions that follow mixed histories form two probit curves offset by the
+hysteresis h, and one fitted probit reads sqrt(sigma^2 + (h/2)^2). With the
+first cut's 0.82 mV at ss, a true 0.69 mV reads 0.804 mV and fails the row,
+and the model, which has no hysteresis term, would be compared with an unlike
+figure.
+
+Severity is medium, because it fails a cell that meets the row rather than
+passing one that misses it.
+
+Fixed. The fit has one sigma and two means, split by the preceding decision,
+and prints the split as ``hysteresis_mv``.
+
+Covered by ``tests/noise_test.tcl``, which reads back synthetic counts with a
+known sigma, mean and split (both signs of each) within 5%, and reads 0.69 mV
+from the case above where one probit would read 0.80 mV.

@@ -16,6 +16,17 @@ proc hacora::model_library {{folder sky130A}} {
     return [file join $pdk $folder libs.tech combined sky130.lib.spice]
 }
 
+# The whole text of a file, or an error with the message given for a missing one.
+proc hacora::read_text {path missing} {
+    if {![file readable $path]} {
+        error "hacora: $missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # DESIGN FILE
 # Reads designs/CELL.tcl and cells/units.tcl and returns a dict with the
 # cell, its ports and its rows expanded into fingers.

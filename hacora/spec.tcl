@@ -16,14 +16,9 @@ proc hacora::spec::read {path} {
     variable row_keys
     variable rows
 
-    if {![file readable $path]} {
-        error "hacora: no specification $path (make spec writes it from signoff/CELL.limits.toml)"
-    }
+    set text [hacora::read_text $path "no specification $path (make spec writes it from signoff/CELL.limits.toml)"]
     package require huddle
     package require huddle::json
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
     if {[catch {::huddle::json2huddle $text} typed]
         || [catch {::huddle get_stripped $typed} data] || [catch {dict size $data}]} {
         error "hacora: $path is not a readable specification (garbled JSON)"

@@ -208,9 +208,7 @@ proc hacora::tables::ngspice {folder deck marker} {
     if {$failed} {
         error "hacora: ngspice failed in $folder ($message), see $log"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [hacora::read_text $log "no ngspice log $log"]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)|\merror:} $line]} {
             error "hacora: ngspice reported '$line' in $log"
@@ -479,12 +477,7 @@ proc hacora::tables::get_folder {} {
 }
 
 proc hacora::tables::read_lines {path} {
-    if {![file readable $path]} {
-        error "hacora: no table $path (make tables builds it)"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [hacora::read_text $path "no table $path (make tables builds it)"]
     return [split [string trimright $text \n] \n]
 }
 

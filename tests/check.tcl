@@ -1,3 +1,4 @@
+namespace import ::tcl::mathfunc::abs
 set failures 0
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
@@ -6,6 +7,21 @@ proc check {name condition} {
         puts "FAIL $name"
         incr ::failures
     }
+}
+
+# A script that must fail with a message matching the pattern
+proc refuses_script {name script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        check "$name ($message)" {[string match $pattern $message]}
+    } else {
+        check "$name (accepted)" 0
+    }
+}
+
+proc near {name value expected tolerance} {
+    set error [expr {$value / $expected - 1}]
+    check [format "%s: %.5g against %.5g (%+.2f%%, limit %g%%)" $name $value $expected \
+        [expr {100 * $error}] [expr {100 * $tolerance}]] {abs($error) <= $tolerance}
 }
 
 proc finish {} {

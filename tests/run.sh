@@ -66,6 +66,10 @@ run tables tclsh tests/tables_test.tcl
 run leaves leaves
 run leaves_defects leaves_defects
 run bench_cases bash tests/bench_cases.sh
+run kickback_cases bash tests/kickback_cases.sh
+run offset_cases bash tests/offset_cases.sh
+run mc_report python3 tests/mc_report_test.py
+run noise tclsh tests/noise_test.tcl
 run clock_energy bash tests/clock_energy.sh
 
 # SIGN-OFF
@@ -73,6 +77,9 @@ for cell in "${cells[@]}"; do
     run "signoff_$cell" sign "$cell"
     grep -E '^(PASS|FAIL|ERROR|OPEN|N/A) |^SIGNOFF|^figures:' "$out/signoff_$cell.log" | sed 's/^/    /'
 done
+
+# after sign-off, whose tt noise run it repeats
+run noise_repeat bash tests/noise_repeat.sh
 
 echo "listed misses: $missed"
 echo "$passed passed, $failed failed" | tee "$out/summary"

@@ -1,21 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require hacora
-namespace import ::tcl::mathfunc::abs
 
 source [file join $root tests check.tcl]
-proc refuses {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        check "$name ($message)" {[string match $pattern $message]}
-    } else {
-        check "$name (accepted)" 0
-    }
-}
-proc near {name value expected tolerance} {
-    set error [expr {$value / $expected - 1}]
-    check [format "%s: %.5g against %.5g (%+.2f%%, limit %g%%)" $name $value $expected \
-        [expr {100 * $error}] [expr {100 * $tolerance}]] {abs($error) <= $tolerance}
-}
 
 set tables [file join $root build tables]
 set work [file join $root build test tables]
@@ -126,9 +113,9 @@ foreach {name vgs vds vsb} {vgs_low 0 0.6 0 vgs_high 1.2 0.6 0 vds_low 0.6 0.05 
     check "edge $name is inside" {![catch {hacora::tables::at $table $vgs $vds $vsb id}]}
 }
 foreach {name vgs vds vsb} {vgs_low -0.001 0.6 0 vgs_high 1.201 0.6 0 vds_low 0.6 0.049 0 vds_high 0.6 1.201 0 vsb_low 0.6 0.6 -0.001 vsb_high 0.6 0.6 0.601} {
-    refuses "just past edge $name" {hacora::tables::at $table $vgs $vds $vsb id} "*is outside the table grid*"
+    refuses_script "just past edge $name" {hacora::tables::at $table $vgs $vds $vsb id} "*is outside the table grid*"
 }
-refuses "unknown column" {hacora::tables::at $table 0.6 0.6 0 vth} "*no column 'vth'*"
+refuses_script "unknown column" {hacora::tables::at $table 0.6 0.6 0 vth} "*no column 'vth'*"
 
 # NEARER SIDE
 # A quadratic takes the third node on the side nearer the point, in both orders.
@@ -167,10 +154,10 @@ check "falling: id/W [dict get $found id_per_um]" {abs([dict get $found id_per_u
 set found [hacora::tables::vgs_for_gm_id $peaked 29.5 0.6 0 2]
 check "peaked: strong-side solution at vgs [format %.5f [dict get $found vgs]]" {abs([dict get $found vgs] - (0.2 + sqrt(0.025))) < 1e-3}
 check "peaked: id/W per um of 2 um" {abs([dict get $found id_per_um] - 0.5e-6) < 1e-12}
-refuses "falling: above the greatest" {hacora::tables::vgs_for_gm_id $falling 30.5 0.6 0 1} "*above the table's greatest, 30 *"
-refuses "peaked: above the greatest" {hacora::tables::vgs_for_gm_id $peaked 30.5 0.6 0 1} "*above the table's greatest, 30 near vgs 0.2"
-refuses "falling: below the least" {hacora::tables::vgs_for_gm_id $falling 5 0.6 0 1} "*below the table's least, 6 *"
-refuses "peaked: below the least" {hacora::tables::vgs_for_gm_id $peaked 9 0.6 0 1} "*below the table's least, 10 *"
+refuses_script "falling: above the greatest" {hacora::tables::vgs_for_gm_id $falling 30.5 0.6 0 1} "*above the table's greatest, 30 *"
+refuses_script "peaked: above the greatest" {hacora::tables::vgs_for_gm_id $peaked 30.5 0.6 0 1} "*above the table's greatest, 30 near vgs 0.2"
+refuses_script "falling: below the least" {hacora::tables::vgs_for_gm_id $falling 5 0.6 0 1} "*below the table's least, 6 *"
+refuses_script "peaked: below the least" {hacora::tables::vgs_for_gm_id $peaked 9 0.6 0 1} "*below the table's least, 10 *"
 set found [hacora::tables::vgs_for_gm_id $table 15 0.6 0 2]
 check "nfet tt: gm/ID 15 found again at vgs [format %.4f [dict get $found vgs]]" \
     {abs([hacora::tables::gm_id $table [dict get $found vgs] 0.6 0] / 15 - 1) < 1e-4}
@@ -188,23 +175,23 @@ proc broken {case lines} {
     hacora::tables::set_folder [file join $::work $case]
 }
 hacora::tables::set_folder [file join $work missing]
-refuses "missing table" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*no table *missing/$name.csv*"
+refuses_script "missing table" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*no table *missing/$name.csv*"
 hacora::tables::set_folder [file join $root tests cases tables short]
-refuses "short table" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*has 3 rows where 5082 were expected"
+refuses_script "short table" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*has 3 rows where 5082 were expected"
 broken letters [lreplace $good 100 100 [string map {e-0 x-0} [lindex $good 100]]]
-refuses "garbled value" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 101 has *"
+refuses_script "garbled value" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 101 has *"
 broken nan [lreplace $good 200 200 [regsub {,[^,]+$} [lindex $good 200] ,nan]]
-refuses "not a number" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 201 has 'nan'*"
+refuses_script "not a number" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 201 has 'nan'*"
 broken order [lreplace $good 300 301 [lindex $good 301] [lindex $good 300]]
-refuses "rows out of order" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 301 is at *off the grid order"
+refuses_script "rows out of order" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 301 is at *off the grid order"
 broken corner [lreplace $good 1 1 [string map {"corner tt" "corner ss"} [lindex $good 1]]]
-refuses "table of another corner" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*corner ss*where*corner tt*was expected"
+refuses_script "table of another corner" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*corner ss*where*corner tt*was expected"
 broken field [lreplace $good 400 400 [lindex $good 400],1]
-refuses "extra field" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 401 has 14 fields*"
+refuses_script "extra field" {hacora::tables::load nfet_01v8_lvt 2 0.35 tt} "*line 401 has 14 fields*"
 
 hacora::tables::set_folder [file join $work missing]
-refuses "missing mismatch table" {hacora::tables::pelgrom nfet_01v8_lvt 2 0.35} "*no table *mismatch_nfet_01v8_lvt_w2_l0.35.csv*"
+refuses_script "missing mismatch table" {hacora::tables::pelgrom nfet_01v8_lvt 2 0.35} "*no table *mismatch_nfet_01v8_lvt_w2_l0.35.csv*"
 hacora::tables::set_folder [file join $root tests cases tables garbled]
-refuses "garbled mismatch table" {hacora::tables::pelgrom nfet_01v8_lvt 2 0.35} "*has '9.5x'"
+refuses_script "garbled mismatch table" {hacora::tables::pelgrom nfet_01v8_lvt 2 0.35} "*has '9.5x'"
 
 finish

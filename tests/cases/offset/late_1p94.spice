@@ -1,0 +1,13 @@
+* expect vos_mv=-2 hysteresis_mv=0
+* within 0.01
+* decides 1.94 ns after each rising clock edge, 10 ps before the read
+.subckt double_tail clk inp inn outp outn vdd vss
+ecopy copy vss clk vss 1
+tearly copy vss early vss z0=1k td=0.1n
+rearly early vss 1k
+tlate copy vss late vss z0=1k td=1.94n
+rlate late vss 1k
+ben en vss v = min(v(early,vss), v(late,vss))/v(vdd,vss)
+bp outp vss v = v(vdd,vss)*v(en,vss)*u(v(inp,inn) + 2m)
+bn outn vss v = v(vdd,vss)*v(en,vss)*u(-2m - v(inp,inn))
+.ends

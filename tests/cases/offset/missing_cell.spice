@@ -1,0 +1,2 @@
+* expect fail
+* no double_tail subcircuit at all

@@ -1,0 +1,189 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require hacora
+
+source [file join $root tests check.tcl]
+set cases [file join $root tests cases noise]
+set work [file join $root build test noise]
+file delete -force $work
+file mkdir $work
+set boltzmann 1.380649e-23
+
+# SYNTHETIC S-CURVES
+# Expected counts of 200 decisions per level and history, rounded.
+proc synthetic {sigma mean_high mean_low {count 15} {total 200}} {
+    set counts {}
+    foreach level [hacora::noise::levels $sigma] {
+        if {[llength $counts] >= 2 * $count} break
+        foreach after {0 1} mean [list $mean_low $mean_high] {
+            set p [hacora::noise::lower_tail [expr {($level - $mean) / $sigma}]]
+            lappend counts [list $level $after [expr {round($total * $p)}] $total]
+        }
+    }
+    return $counts
+}
+
+foreach {name sigma mean_high mean_low} {
+    positive 0.5 0.1 0.5
+    negative 0.7 -0.6 -0.2
+    "split reversed" 0.4 0.3 -0.1
+} {
+    set fit [hacora::noise::fit [synthetic $sigma $mean_high $mean_low]]
+    near "$name: sigma" [dict get $fit sigma] $sigma 0.05
+    near "$name: mean" [dict get $fit mean] [expr {($mean_high + $mean_low) / 2.0}] 0.05
+    near "$name: hysteresis" [dict get $fit hysteresis] [expr {$mean_low - $mean_high}] 0.05
+    near "$name: mean after a high decision" [dict get $fit mean_high] $mean_high 0.05
+}
+
+# Counts that ignore the history read sqrt(sigma^2 + (h/2)^2) = 0.803 mV for
+# 0.69 mV and a split of 0.82 mV; the split fit reads 0.69 mV.
+set split_counts [synthetic 0.69 -0.41 0.41]
+set merged [dict create]
+foreach entry $split_counts {
+    lassign $entry level - high total
+    dict incr merged "$level high" $high
+    dict incr merged "$level total" $total
+}
+set mixed {}
+foreach level [lsort -unique -real [lmap entry $split_counts {lindex $entry 0}]] {
+    foreach after {0 1} {
+        lappend mixed [list $level $after [dict get $merged "$level high"] [dict get $merged "$level total"]]
+    }
+}
+near "histories mixed: one probit reads high" [dict get [hacora::noise::fit $mixed] sigma] 0.803 0.03
+near "histories split: the true sigma" [dict get [hacora::noise::fit $split_counts] sigma] 0.69 0.05
+
+refuses_script "four levels" {hacora::noise::fit [synthetic 0.5 0 0 2]} "*at least 5 levels*"
+set zeros [lmap entry [synthetic 0.5 0 0] {lreplace $entry 2 2 0}]
+refuses_script "all low" {hacora::noise::fit $zeros} "*every decision*low*"
+set ones [lmap entry [synthetic 0.5 0 0] {lreplace $entry 2 2 [lindex $entry 3]}]
+refuses_script "all high" {hacora::noise::fit $ones} "*every decision*high*"
+set step [lmap entry [synthetic 0.5 0 0] {
+    lreplace $entry 2 2 [expr {[lindex $entry 0] > 0 ? [lindex $entry 3] : 0}]
+}]
+refuses_script "a step between two levels" {hacora::noise::fit $step} "*does not converge*"
+set one_history [lmap entry [synthetic 0.5 0 0] {lreplace $entry 1 1 1}]
+refuses_script "one history only" {hacora::noise::fit $one_history} "*no decision follows a low*"
+
+# COUNT FILES
+set path [file join $work counts.txt]
+hacora::noise::write_counts $path [synthetic 0.5 0.1 0.5]
+near "count file read back" [dict get [hacora::noise::fit [hacora::noise::read_counts $path]] sigma] 0.5 0.05
+refuses_script "garbled count file" {hacora::noise::read_counts [file join $cases garbled_counts.txt]} "*unparsed line 3*"
+refuses_script "more high than decisions" {hacora::noise::read_counts [file join $cases overcounted.txt]} "*counts 12 high of 10*"
+refuses_script "missing count file" {hacora::noise::read_counts [file join $cases absent.txt]} "*no count file*"
+
+# TALLY
+# The first decision has none before it; each later one is counted under the
+# decision that came before.
+set counts [hacora::noise::tally {0.2 -0.2 0.2 0.2 -0.2} {1 0 1 1 0}]
+check "tally after a low" {[lsearch -exact $counts {0.2 0 1 1}] >= 0}
+check "tally after a high" {[lsearch -exact $counts {0.2 1 1 1}] >= 0 && [lsearch -exact $counts {-0.2 1 0 2}] >= 0}
+check "tally skips the first decision" {[llength $counts] == 3}
+refuses_script "tally of unequal lists" {hacora::noise::tally {0.1 0.2} {1}} "*2 levels for 1 decisions*"
+
+# DECISIONS
+# Sampled outp - outn at the falling edges: a late decision counts by its
+# sign, a balanced one or a cell that leaves most cycles late fails.
+lassign [hacora::noise::read_decisions [file join $cases decisions_good.txt] 4 1.2] decisions late
+check "decisions by sign, late ones included" {$decisions eq {1 0 1 0} && $late == 2}
+refuses_script "a balanced decision" {hacora::noise::read_decisions [file join $cases decisions_balanced.txt] 4 1.2} "*cycle 2 is undecided*"
+refuses_script "three of four cycles late" {hacora::noise::read_decisions [file join $cases decisions_unresolved.txt] 4 1.2} "*3 of 4 cycles*"
+refuses_script "a garbled decision file" {hacora::noise::read_decisions [file join $cases decisions_garbled.txt] 4 1.2} "*unparsed line 2*"
+refuses_script "a short decision file" {hacora::noise::read_decisions [file join $cases decisions_good.txt] 5 1.2} "*4 rows where 5*"
+
+# LEVEL ORDER
+set order [hacora::noise::sequence 15 4 7]
+set balanced 1
+for {set block 0} {$block < 4} {incr block} {
+    set part [lsort -integer [lrange $order [expr {15 * $block}] [expr {15 * $block + 14}]]]
+    if {$part ne [lsort -integer [hacora::noise::sequence 15 1 1]]} {
+        set balanced 0
+    }
+}
+check "every block visits every level once" $balanced
+check "the order repeats under its seed" {$order eq [hacora::noise::sequence 15 4 7]}
+check "another seed gives another order" {$order ne [hacora::noise::sequence 15 4 8]}
+set gaussians [hacora::noise::gaussians 20000 3]
+set sum 0.0
+set square 0.0
+foreach value $gaussians {
+    set sum [expr {$sum + $value}]
+    set square [expr {$square + $value * $value}]
+}
+near "reset samples have unit variance" [expr {$square / 20000}] 1.0 0.03
+check "reset samples have zero mean" {abs($sum / 20000) < 0.02}
+
+# SOURCE AMPLITUDES
+# kT/C of 10 fF at 27 C by hand: sqrt(1.380649e-23 * 300.15 / 1e-14) = 0.64374 mV.
+near "kT/C of 10 fF" [hacora::noise::ktc 10e-15 27] 0.64374e-3 0.001
+refuses_script "kT/C of no capacitance" {hacora::noise::ktc 0 27} "*capacitance 0*"
+# A 137 ps step holding sigma has 2 sigma^2 step of one-sided density:
+# 1e-16 V^2/Hz needs sqrt(1e-16 / 274e-12) = 0.60412 mV.
+near "trrandom sigma for 1e-16 V^2/Hz" [hacora::noise::step_sigma 1e-16 137e-12] 0.60412e-3 0.001
+
+# BENCH INPUTS
+check "250meg" {[hacora::noise::spice_number 250meg] == 2.5e8}
+check "10f" {abs([hacora::noise::spice_number 10f] - 1e-14) < 1e-27}
+check "1.2" {[hacora::noise::spice_number 1.2] == 1.2}
+refuses_script "a garbled number" {hacora::noise::spice_number 10x} "*'10x' is not a number*"
+foreach name [array names env SIGNOFF_*] {
+    unset env($name)
+}
+refuses_script "a bench without signoff's settings" {hacora::noise::bench double_tail} "*SIGNOFF_DIR is not set*"
+set env(SIGNOFF_DIR) $work
+set env(SIGNOFF_HEADER) [file join $cases absent.spice]
+foreach {name value} {NETLIST absent.spice VDD 1.2 TEMP 27 VICM 0.7 FCLK 250meg CLOAD 10f} {
+    set env(SIGNOFF_$name) $value
+}
+refuses_script "a bench with a missing header" {hacora::noise::bench double_tail} "*cannot read*absent.spice*"
+
+# REFERRED RESET SAMPLES
+# 800 uS into 30 fF nodes at 30 uA per node integrate to mid-swing (0.6 V) in
+# 0.6 ns, a first-stage gain of 800e-6 * 0.6e-9 / 30e-15 = 16, so fn's
+# 0.37166 mV refers to 23.23 uV at the input.
+set static [dict create g1 800e-6 g2 100e-6 i1 30e-6 io 200e-6 s1_in 1e-17 so 1e-23 \
+    c_fn 30e-15 c_fp 30e-15 c_qn 30e-15 c_qp 30e-15 c_outp 50e-15 c_outn 50e-15]
+set budget [hacora::noise::budget $static 27 1.2]
+near "first-stage gain of the synthetic static case" [dict get $budget a1] 16.0 0.001
+near "fn's reset sample at the input" [dict get $budget ktc_terms fn] 23.229e-6 0.001
+near "fn's reset sample before referral" [expr {[dict get $budget ktc_terms fn] * [dict get $budget a1]}] \
+    [hacora::noise::ktc 30e-15 27] 0.001
+# The outputs integrate 200 uA on 50 fF to 0.48 V in 0.12 ns, fed by
+# 100 uS * 16 = 1.6 mS from the input, a gain of 1.6e-3 * 0.12e-9 / 50e-15 =
+# 3.84, so outp's 0.28789 mV refers to 74.97 uV.
+near "outp's reset sample at the input" [dict get $budget ktc_terms outp] 74.97e-6 0.001
+near "second stage referred through g2 * gain" [dict get $budget output_density] [expr {1e-23 / (1.6e-3 ** 2)}] 0.001
+dict set static g2 -1e-6
+refuses_script "a second stage of the wrong sense" {hacora::noise::budget $static 27 1.2} "*g2 = -1e-6,*"
+
+# STATIC CASE ON THE SCHEMATIC AT TT
+# The two input sources, sized from the static case's own input-referred
+# density, must give the first-stage output that .noise gives, within 10%.
+set netlist [file join $root build netlist double_tail.spice]
+set header [file join $work header.spice]
+set channel [open $header w]
+puts $channel ".lib \"[hacora::model_library]\" tt\n.temp 27\n.param vdd=1.2\n.option seed=1"
+close $channel
+if {![file readable $netlist]} {
+    check "schematic netlist $netlist exists" 0
+} else {
+    set result [hacora::noise::static_check [file join $work static] $header $netlist double_tail 1.2 0.7 10f]
+    near "static case: transient rms against .noise" [dict get $result transient] [dict get $result noise] 0.10
+    near "static case: input source rms against its setting" [dict get $result input_rms] [dict get $result input_expected] 0.05
+    set static [dict get $result static]
+    foreach group {"input pairs" "Mx"} {
+        check "static case: $group reach the first-stage output" {[dict get $static first_groups $group] > 0}
+    }
+    foreach group {"latch" "MR"} {
+        check "static case: $group reach the second-stage output" {[dict get $static second_groups $group] > 0}
+    }
+    set budget [hacora::noise::budget $static 27 1.2]
+    set term [dict get $budget ktc_terms fn]
+    near "static case: fn's referred reset sample times the gain" \
+        [expr {$term * [dict get $budget a1] * [dict get $budget c1] / [dict get $static c_fn]}] \
+        [hacora::noise::ktc [dict get $static c_fn] 27] 0.001
+    puts [format "static case: transient %.4g, .noise %.4g, first-stage gain %.3g, predicted sigma %.3g mV" \
+        [dict get $result transient] [dict get $result noise] [dict get $budget a1] [expr {[dict get $budget predicted] * 1e3}]]
+}
+finish

@@ -15,14 +15,15 @@ The second block, `modified_latch`, is not built yet.
 | `make` | installs missing Debian packages, builds the device tables, writes the netlist, tiles the layout and writes GDS and LEF under build/ |
 | `make tables` | runs the ngspice sweeps and mismatch runs of every leaf geometry and writes the tables and their figures to build/tables/ (doc/tables.md), printing its time |
 | `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
+| `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md); signoff takes every core it may use, so run it under taskset on a shared machine |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 
 ## Tools
 
 The flow needs Magic, Netgen, ngspice, KLayout, tclsh with tcllib, Python 3.11
 or newer, gnuplot and the SKY130A PDK under PDK_ROOT (default /opt/pdk).
-`make` installs tcllib and gnuplot-nox with apt-get when they are missing and
-stops when any other tool is absent.
+`make` installs tcllib and gnuplot-nox with apt-get, without recommended
+packages, when they are missing and stops when any other tool is absent.
 
 Sign-off is the `signoff` command, which must be on the PATH. It judges the
 extracted layout against the locked specification in signoff/CELL.limits.toml.
@@ -38,11 +39,13 @@ places the rows of designs/CELL.tcl mirror-symmetric about a vertical axis,
 with metal 2 stubs and spines and metal 3 tracks, a substrate ring round the
 cell, an n-well tap ring round the pfet rows and a row of taps under every rail.
 
-## Noise sources
+## Benches
 
-The noise bench is not built yet. When it is, its sources will be ngspice
-`trrandom` Gaussian sources rather than `trnoise`, because trnoise does not
-repeat under a fixed seed in ngspice 45 and trrandom does.
+The benches under benches/ are ngspice decks that signoff runs on the
+extracted cell (decision, offset, kickback). The noise bench is a signoff
+command bench, `tclsh bin/hacora noise double_tail` (doc/noise.md). Its
+sources are ngspice `trrandom` Gaussian sources rather than `trnoise`, because
+trnoise does not repeat under a fixed seed in ngspice 45 and trrandom does.
 
 ## Test misses
 

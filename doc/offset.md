@@ -1,0 +1,125 @@
+# Offset bench
+
+The offset bench (benches/offset.sp) finds the differential input at which one
+mismatch sample of the cell changes its decision. signoff runs it once for each
+of the 40 fixed-seed samples of the specification's offset row at tt, and the
+row takes the sigma of `vos_mv` over them. `make mc` runs the same bench over
+500 samples outside CI.
+
+## Method
+
+Every run is one ngspice process holding one mismatch sample. The search sets
+the test inputs with `alterparam` and `reset`, which keep the sample (three
+equal steps in one run of seed 1 gave equal outputs). Each step is one
+transient of four clock cycles, with the clock, supply, loads and `comparator`
+wrapper of the decision bench (250 MHz, 50 ps edges, 10 fF on each output).
+
+| cycle | input vid = v(inp) - v(inn) | use |
+|---|---|---|
+| 1 | +100 mV | must decide high, past vdd/2 |
+| 2 | test input of search A | decision after a large positive input |
+| 3 | -100 mV | must decide low, past vdd/2 |
+| 4 | test input of search B | decision after a large negative input |
+
+The input changes 3/8 of a period after each falling clock edge. A test is read
+from outp - outn 50 ps before the 50% point of the falling edge, and decides by
+its sign once the outputs have parted by 1 mV. Close to the switching point the
+latch is still resolving at the read (at ss within about 0.3 mV of it), and the
+sign it has reached there is the one the input gave it.
+
+The two searches bisect side by side from plus and minus 30 mV, one test each
+per transient, and end when the bracket is 20 uV or less (14.6 uV after 12
+steps). Because every test follows a large input of a known sign, the previous
+decision never sets the result. A test whose outputs have not parted by 1 mV
+is never read. The search then probes outward from it in 10 uV steps until
+decided tests close both sides. The run fails, printing no figure and leaving
+an ngspice error, when the undecided tests span more than 40 uV, when a search
+needs more than 24 steps, when a large-input cycle does not decide in its own
+sense and when a search never sees both a high and a low decision (its
+switching point may lie outside plus and minus 30 mV).
+
+| figure | meaning |
+|---|---|
+| vos_mv | mean of the two switching points, the input (inp - inn) at which the decision changes |
+| hysteresis_mv | switching point after a large negative input minus that after a large positive one |
+| bracket_uv | the wider of the two final brackets |
+
+A +3 mV source in series with inp inside the cell therefore reads as
+`vos_mv` = -3, and `hysteresis_mv` is positive when the cell favours its last
+decision.
+
+An earlier rule read a test only when the outputs had parted by vdd/2. It
+failed 36 of the 40 samples at tt without probes, and with probes the
+no-mismatch run at ss still failed, because its undecided tests spanned more
+than 40 uV.
+
+The transient runs with a 20 ps maximum step. On the extracted cell at tt with
+no mismatch, maximum steps of 2 to 30 ps all gave -0.2271 mV, and on seeds 1 to
+6 a 20 ps step moved `vos_mv` by at most 14.6 uV from 2 ps (these runs used the
+vdd/2 rule).
+
+## Results
+
+On the extracted first cut, vicm 0.7 V, 27 C.
+
+With no mismatch, from `signoff sim signoff/double_tail.toml offset --samples 0`:
+
+| corner | vos_mv | hysteresis_mv |
+|---|---|---|
+| tt | -0.227 | 0.117 |
+| ss | -0.190 | 0.806 |
+| ff | -0.205 | 0.044 |
+| sf | -0.029 | 0.366 |
+| fs | -0.344 | 0.117 |
+
+The offset row, 40 samples at tt (`signoff sim signoff/double_tail.toml offset
+--corner tt`), reads a sigma of 5.337 mV and a mean of 0.919 mV, which meets the
+specification's 6 mV. Its hysteresis averages 0.115 mV.
+
+`make mc` runs `signoff sim signoff/double_tail.toml offset --samples 500` and
+reads every sample's log with scripts/mc_report.py into build/mc/double_tail.md
+and the histogram build/mc/double_tail_vos.png. The last run (534 s of wall
+time on 8 cores, 4214 processor seconds) gave:
+
+- a mean of 0.225 mV and a sigma of 5.534 mV, with a 95% confidence interval of
+  5.211 to 5.900 mV (chi-square, 499 degrees of freedom);
+- one sample outside 3 sigma about the mean (sample 78 at -17.47 mV, -3.20
+  sigma), where a normal spread would put about 1.4;
+- hysteresis of 0.116 mV on average (0.088 to 0.146 mV);
+- brackets of 14.6 uV in 499 samples and 20 uV in one.
+
+The sigma meets the 6 mV of the specification but not the 4.9 mV that the
+sizing aims at ("Comparator architecture", Risks). One sample costs about
+8.5 processor seconds, so the row's 40 samples take about 5.7 core-minutes.
+
+## Tests
+
+tests/offset_cases.sh runs the deck directly with ngspice on stand-in cells and
+on the schematic with the kit's models at tt (cells in tests/cases/offset/).
+
+- A +3 mV and a -3 mV source in series with inp in front of the schematic read
+  back as -3 and +3 mV within 0.1 mV (-2.9956 and +2.9956 mV).
+- Stand-ins switching at plus and minus 29 mV read back, and at plus and minus
+  31 mV, just outside the first bracket, fail.
+- Stand-ins with 0.5 mV and -0.5 mV of hysteresis read back with their sign.
+- Stand-ins whose outputs never part, whose outputs part by 0.9 mV near the
+  switching point, whose large cycles reach only 0.49 vdd, or that decide 10 ps
+  after the read fail. At 1.1 mV, 0.51 vdd and 10 ps before the read they pass.
+- Stand-ins undecided within 5, 25 and 35 uV of the switching point give a
+  20 uV bracket, a 60 uV bracket and a failure. Two more are undecided only
+  after a high or only after a low decision, so that `bracket_uv` must pick the
+  wider bracket from either search.
+- A missing and a garbled cell fail, and the log parser refuses a missing,
+  garbled or repeated figure and an ngspice error.
+
+tests/mc_report_test.py checks the reader of `make mc` on run folders in
+tests/cases/mc/. Its sigma and confidence interval are compared with a hand
+calculation, samples just outside and just inside 3 sigma are placed on both
+sides, and a missing log, a missing, garbled or repeated value, an ngspice
+error, a sample fewer or more than asked, another corner and a missing run
+folder each fail.
+
+## Not run
+
+- The schematic under mismatch, other common modes, supplies and temperatures.
+- No case reaches the limit of 24 steps.
