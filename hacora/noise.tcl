@@ -114,6 +114,18 @@ proc hacora::noise::tally {levels decisions} {
     return [lsort -real -index 0 $counts]
 }
 
+proc hacora::noise::counted {counts} {
+    variable least_decisions
+    set counted 0
+    foreach entry $counts {
+        incr counted [lindex $entry 3]
+    }
+    if {$counted < $least_decisions} {
+        error "hacora: $counted counted decisions, fewer than $least_decisions"
+    }
+    return $counted
+}
+
 # PROBIT FIT
 # One sigma and two means, the switching points after a high and after a low
 # decision, fitted by Fisher scoring on P(high) = Phi((level - mean) / sigma).
@@ -690,13 +702,7 @@ proc hacora::noise::bench {cell} {
     lassign [read_decisions [file join $run decisions.txt] [llength $order] $vdd] decisions late
     set counts [tally [lmap index $order {lindex $levels $index}] $decisions]
     write_counts [file join $folder counts.txt] $counts
-    set counted 0
-    foreach entry $counts {
-        incr counted [lindex $entry 3]
-    }
-    if {$counted < $least_decisions} {
-        error "hacora: $counted counted decisions, fewer than $least_decisions"
-    }
+    set counted [counted $counts]
     set fit [fit $counts]
     report $folder $static $budget $fit $counted $late
     puts [format "sigma_mv = %.6g" [dict get $fit sigma]]

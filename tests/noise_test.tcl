@@ -73,6 +73,13 @@ refuses_script "garbled count file" {hacora::noise::read_counts [file join $case
 refuses_script "more high than decisions" {hacora::noise::read_counts [file join $cases overcounted.txt]} "*counts 12 high of 10*"
 refuses_script "missing count file" {hacora::noise::read_counts [file join $cases absent.txt]} "*no count file*"
 
+# 15 levels of 60 decisions in each history are 1800; one short of 900 fails.
+check "900 counted decisions" {[hacora::noise::counted [synthetic 0.5 0 0 15 30]] == 900}
+set short [synthetic 0.5 0 0 15 30]
+lset short 0 3 29
+lset short 0 2 [expr {min([lindex $short 0 2], 29)}]
+refuses_script "899 counted decisions" {hacora::noise::counted $short} "*899 counted decisions, fewer than 900*"
+
 # TALLY
 # The first decision has none before it; each later one is counted under the
 # decision that came before.
