@@ -377,7 +377,7 @@ Fixed. Every group's noise and the reset samples are referred to the two input
 pins through the static case's gain, the white steps are 137 ps long and sit
 0.5 ps off the 25 ps grid of the other edges, the reset samples ride on the
 level sources, and the S-curve uses the natural previous decision, so 916
-cycles serve 915 counted decisions. One extracted corner takes 160 to 190 s of
+cycles serve 915 counted decisions. One extracted corner takes 160 to 200 s of
 wall time on one core (doc/noise.md).
 
 Covered by the timed extracted corner and by one CI run on a clean clone under

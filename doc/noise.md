@@ -110,8 +110,10 @@ At 125 C, from `signoff sim signoff/double_tail.toml noise --corner tt --at
 temp=125` and the same at ff: tt reads 0.420 mV (mean -0.250 mV, hysteresis
 0.216 mV) and ff 0.456 mV (mean -0.171 mV, hysteresis 0.011 mV).
 
-One extracted corner takes 160 to 190 s of wall time on one core (163 s for
-tt at 125 C alone).
+One extracted corner takes 160 to 200 s of wall time on one core, measured
+beside other single-core runs on an eight-core machine: 163 s for tt at
+125 C, and 177 to 200 s for tt at 27 C (`tclsh bin/hacora noise double_tail`
+on the inputs of a signoff run).
 
 ## Approximations
 
@@ -133,4 +135,10 @@ tt at 125 C alone).
   point of the plan therefore does not describe the second stage of this cut,
   and the fs figure is open (`hacora:noise:static_case` in the pending list).
 - Their noise is injected at the input, where the first stage integrates it
-  over t1, while it really integrates on the outputs over their own time.
+  over t1, while it really integrates on the outputs over their own time. A
+  probe at fs with the device noise alone and the same seeds put the MR and
+  latch densities of the static case on the outputs as two trrandom current
+  sources instead. It read a sigma of 0.206 mV against 0.444 mV with the
+  densities referred to the inputs, in the same run time (163 and 172 s), so
+  the input referral overstates the second stage at fs. Its mean moved from
+  -0.29 to -0.82 mV, which we have not explained.
