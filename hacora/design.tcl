@@ -27,6 +27,63 @@ proc hacora::read_text {path missing} {
     return $text
 }
 
+# NGSPICE
+# Runs in the folder with the kit's compatibility mode, as the sign-off
+# benches do. Fails on a non-zero exit, on any error line, on a measure that
+# failed and on a missing end marker.
+proc hacora::ngspice {folder deck marker} {
+    set path [file join $folder deck.sp]
+    set log [file join $folder ngspice.log]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    file copy -force [file join $hacora::root benches spiceinit] [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp >& ngspice.log} message]
+    cd $here
+    if {$failed} {
+        error "hacora: ngspice failed in $folder ($message), see $log"
+    }
+    set text [hacora::read_text $log "no ngspice log $log"]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|\merror:|\mfailed\M} $line]} {
+            error "hacora: ngspice reported '$line' in $log"
+        }
+    }
+    if {[string first $marker $text] < 0} {
+        error "hacora: ngspice stopped before '$marker' in $log"
+    }
+}
+
+proc hacora::read_numbers {path count what width} {
+    if {![file readable $path]} {
+        error "hacora: no $what output $path"
+    }
+    set channel [open $path]
+    set rows {}
+    set number {\s*[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
+    set pattern "^($number)+\\s*\$"
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq ""} continue
+        if {![regexp $pattern $line]} {
+            close $channel
+            error "hacora: unparsed line [expr {[llength $rows] + 1}] in $path: '[string range $line 0 80]'"
+        }
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $width} {
+            close $channel
+            error "hacora: $path row [expr {[llength $rows] + 1}] has [llength $values] values where $width were expected"
+        }
+        lappend rows $values
+    }
+    close $channel
+    if {[llength $rows] != $count} {
+        error "hacora: $path has [llength $rows] rows where $count were expected"
+    }
+    return $rows
+}
+
 # DESIGN FILE
 # Reads designs/CELL.tcl and cells/units.tcl and returns a dict with the
 # cell, its ports and its rows expanded into fingers.

@@ -8,6 +8,7 @@ namespace eval hacora::noise {
     variable least_decisions 900
     variable sequence_seed 7
     variable static_steps 4000      ;# trrandom steps in the static transient
+    variable output_hold 0.1        ;# held output level of the static case, in vdd
     variable first_stage {fn fp qn qp}
     variable outputs {outp outn}
 }
@@ -228,6 +229,7 @@ proc hacora::noise::step_sigma {density step} {
 proc hacora::noise::budget {static temperature vdd} {
     variable first_stage
     variable outputs
+    variable output_hold
     foreach name {g1 g2 i1 io s1_in so} {
         set $name [dict get $static $name]
     }
@@ -246,11 +248,11 @@ proc hacora::noise::budget {static temperature vdd} {
     }
 
     # first stage integrates from its reset level to mid-swing, the outputs
-    # from their reset level to vdd/2
+    # from their held level to vdd/2
     set t1 [expr {$c1 * $vdd / 2.0 / $i1}]
     set a1 [expr {$g1 * $t1 / $c1}]
     set go [expr {$g2 * $a1}]
-    set t2 [expr {$co * 0.4 * $vdd / $io}]
+    set t2 [expr {$co * (0.5 - $output_hold) * $vdd / $io}]
     set so_in [expr {$so / ($go * $go)}]
 
     set ktc_variance 0.0
@@ -324,8 +326,10 @@ proc hacora::noise::gaussians {count seed} {
 }
 
 # DECKS
-proc hacora::noise::holders {vdd vicm reset_output} {
+proc hacora::noise::holders {vdd vicm} {
+    variable output_hold
     set mid [expr {$vdd / 2.0}]
+    set reset_output [expr {$output_hold * $vdd}]
     return [join [list \
         "xdut clk inp inn outp outn vdd 0 DUT" \
         "vsupply vdd 0 $vdd" \
@@ -356,10 +360,9 @@ proc hacora::noise::static_deck {header netlist cell vdd vicm cload} {
     variable low_frequency
     variable step
     set top [expr {1.0 / (2.0 * $step)}]
-    set reset_output [expr {0.1 * $vdd}]
     set lines [list "* Hacora noise static case" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        [string map [list DUT $cell] [holders $vdd $vicm $reset_output]] \
+        [string map [list DUT $cell] [holders $vdd $vicm]] \
         "vcm cm 0 $vicm" "vd d 0 0 ac 1" "einp inp cm d 0 0.5" "einn inn cm d 0 -0.5" \
         "cloadp outp 0 $cload" "cloadn outn 0 $cload"]
     lappend lines {*}[lmap line [split [string trim {
@@ -488,8 +491,8 @@ proc hacora::noise::static_case {folder header netlist cell vdd vicm cload} {
     set header [file normalize $header]
     set netlist [file normalize $netlist]
     file mkdir $folder
-    hacora::tables::ngspice $folder [static_deck $header $netlist $cell $vdd $vicm $cload] "hacora static done"
-    set text [read_log [file join $folder ngspice.log]]
+    hacora::ngspice $folder [static_deck $header $netlist $cell $vdd $vicm $cload] "hacora static done"
+    set text [hacora::read_text [file join $folder ngspice.log] "no ngspice log in $folder"]
     set values [print_values $text]
     set result [dict create]
     foreach {key name} {i1 i1 io io g1 g1 g2p g2p g2n g2n s1_in s1_in s1_out s1_out so so filtered filtered
@@ -507,15 +510,6 @@ proc hacora::noise::static_case {folder header netlist cell vdd vicm cload} {
     return $result
 }
 
-proc hacora::noise::read_log {path} {
-    set text [hacora::read_text $path "no ngspice log $path"]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {\mfailed\M} $line]} {
-            error "hacora: ngspice reported '$line' in $path"
-        }
-    }
-    return $text
-}
 
 # STATIC TRANSIENT
 # The static point driven only by the two input sources, sized from the
@@ -530,7 +524,7 @@ proc hacora::noise::static_transient_deck {header netlist cell vdd vicm density}
     set stop [expr {$static_steps * $step}]
     set lines [list "* Hacora noise static transient" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        [string map [list DUT $cell] [holders $vdd $vicm [expr {0.1 * $vdd}]]] \
+        [string map [list DUT $cell] [holders $vdd $vicm]] \
         "vnoisep inp cmp dc 0 trrandom(2 $step 0 $pin 0)" "vcmp cmp 0 $vicm" \
         "vnoisen inn cmn dc 0 trrandom(2 $step 0 $pin 0)" "vcmn cmn 0 $vicm" \
         "edifference difference 0 inp inn 1" \
@@ -550,9 +544,9 @@ proc hacora::noise::static_check {folder header netlist cell vdd vicm cload} {
     set density [dict get $static s1_in]
     set transient [file join $folder transient]
     file mkdir $transient
-    hacora::tables::ngspice $transient [static_transient_deck $header $netlist $cell $vdd $vicm $density] \
+    hacora::ngspice $transient [static_transient_deck $header $netlist $cell $vdd $vicm $density] \
         "hacora static transient done"
-    set values [print_values [read_log [file join $transient ngspice.log]]]
+    set values [print_values [hacora::read_text [file join $transient ngspice.log] "no ngspice log in $transient"]]
     foreach name {rms input} {
         if {![dict exists $values $name]} {
             error "hacora: the static transient printed no hx_$name"
@@ -621,7 +615,7 @@ proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels 
 # under 1 uV is undecided, and more than half the cycles late means a cell
 # that does not resolve; both fail the bench.
 proc hacora::noise::read_decisions {path count vdd} {
-    set rows [hacora::tables::read_numbers $path $count "decision" 2]
+    set rows [hacora::read_numbers $path $count "decision" 2]
     set decisions {}
     set late 0
     set index 0
@@ -696,9 +690,8 @@ proc hacora::noise::bench {cell} {
 
     set run [file join $folder scurve]
     file mkdir $run
-    hacora::tables::ngspice $run [scurve_deck $header $netlist $cell $vdd $vicm $fclk $cload \
+    hacora::ngspice $run [scurve_deck $header $netlist $cell $vdd $vicm $fclk $cload \
         $levels $order $white_pin $reset_pin $sequence_seed] "hacora scurve done"
-    read_log [file join $run ngspice.log]
     lassign [read_decisions [file join $run decisions.txt] [llength $order] $vdd] decisions late
     set counts [tally [lmap index $order {lindex $levels $index}] $decisions]
     write_counts [file join $folder counts.txt] $counts

@@ -190,63 +190,6 @@ proc hacora::tables::sweep_deck {corner folder} {
     return [join $lines \n]
 }
 
-# NGSPICE
-# Runs in the folder with the kit's compatibility mode, as the sign-off
-# benches do. Fails on a non-zero exit, on any error line and on a missing
-# end marker.
-proc hacora::tables::ngspice {folder deck marker} {
-    set path [file join $folder deck.sp]
-    set log [file join $folder ngspice.log]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    file copy -force [file join $hacora::root benches spiceinit] [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp >& ngspice.log} message]
-    cd $here
-    if {$failed} {
-        error "hacora: ngspice failed in $folder ($message), see $log"
-    }
-    set text [hacora::read_text $log "no ngspice log $log"]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|\merror:} $line]} {
-            error "hacora: ngspice reported '$line' in $log"
-        }
-    }
-    if {[string first $marker $text] < 0} {
-        error "hacora: ngspice stopped before '$marker' in $log"
-    }
-}
-
-proc hacora::tables::read_numbers {path count what width} {
-    if {![file readable $path]} {
-        error "hacora: no $what output $path"
-    }
-    set channel [open $path]
-    set rows {}
-    set number {\s*[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-    set pattern "^($number)+\\s*\$"
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} continue
-        if {![regexp $pattern $line]} {
-            close $channel
-            error "hacora: unparsed line [expr {[llength $rows] + 1}] in $path: '[string range $line 0 80]'"
-        }
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $width} {
-            close $channel
-            error "hacora: $path row [expr {[llength $rows] + 1}] has [llength $values] values where $width were expected"
-        }
-        lappend rows $values
-    }
-    close $channel
-    if {[llength $rows] != $count} {
-        error "hacora: $path has [llength $rows] rows where $count were expected"
-    }
-    return $rows
-}
-
 # SWEEP
 # Runs one corner and writes a table for every geometry.
 proc hacora::tables::sweep {corner out} {
@@ -264,14 +207,14 @@ proc hacora::tables::sweep {corner out} {
     set folder [file normalize [file join $out run sweep_$corner]]
     file delete -force $folder
     file mkdir $folder
-    ngspice $folder [sweep_deck $corner $folder] "sweep done"
+    hacora::ngspice $folder [sweep_deck $corner $folder] "sweep done"
 
     set geometries [geometries]
     set count [llength $geometries]
     set points [expr {$vgs_points * [llength $vds_grid] * [llength $vsb_grid]}]
-    set dc [read_numbers [file join $folder dc.txt] $points "DC sweep" [expr {1 + [llength $raw] * $count}]]
-    set ac [read_numbers [file join $folder ac.txt] [expr {3 * $points}] "AC" [expr {1 + 4 * $count}]]
-    set noise [read_numbers [file join $folder noise.txt] $points "noise" [expr {1 + $count}]]
+    set dc [hacora::read_numbers [file join $folder dc.txt] $points "DC sweep" [expr {1 + [llength $raw] * $count}]]
+    set ac [hacora::read_numbers [file join $folder ac.txt] [expr {3 * $points}] "AC" [expr {1 + 4 * $count}]]
+    set noise [hacora::read_numbers [file join $folder noise.txt] $points "noise" [expr {1 + $count}]]
     lassign [lmap frequency $ac_frequencies {expr {2 * acos(-1) * $frequency}}] low_omega high_omega
 
     set index 0
@@ -386,10 +329,10 @@ proc hacora::tables::mismatch {device w l out} {
     set folder [file normalize [file join $out run $name]]
     file delete -force $folder
     file mkdir $folder
-    ngspice $folder [mismatch_deck $device $w $l $seed $folder] "mismatch done"
+    hacora::ngspice $folder [mismatch_deck $device $w $l $seed $folder] "mismatch done"
 
     set steps [expr {round(1.2 / $mismatch_step) + 1}]
-    set data [read_numbers [file join $folder mismatch.txt] $steps "mismatch" [expr {2 * $pairs + 1}]]
+    set data [hacora::read_numbers [file join $folder mismatch.txt] $steps "mismatch" [expr {2 * $pairs + 1}]]
     set curves {}
     for {set column 1} {$column <= 2 * $pairs} {incr column} {
         set curve {}

@@ -52,7 +52,7 @@ proc direct {corner device w l vgs vds vsb} {
         "alter @vs\[acmag\] = 0" "alter @vb\[acmag\] = 1" "alter vg dc = 0" "ac lin 1 1e8 1e8" \
         "let c = imag(i(vd)) / $omega" "echo cbd_off \$&c" \
         "echo direct done" ".endc" ".end" ""] \n]
-    hacora::tables::ngspice $folder $deck "direct done"
+    hacora::ngspice $folder $deck "direct done"
     set channel [open [file join $folder ngspice.log]]
     set output [read $channel]
     close $channel
