@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := double_tail
@@ -9,7 +11,7 @@ JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp
 
-.PHONY: all deps spec tables tables-build netlist layout update-views test signoff mc clean
+.PHONY: all deps spec tables tables-build netlist layout check-layout update-views test signoff mc clean
 .DELETE_ON_ERROR:
 
 all: tables layout
@@ -51,11 +53,18 @@ build/netlist/%.spice: designs/%.tcl $(HACORA) | $(DEPS)
 	tclsh bin/hacora netlist $* $@
 
 # LAYOUT
-layout: netlist $(CELLS:%=build/layout/%.mag)
-build/layout/%.mag build/gds/%.gds build/lef/%.lef: designs/%.tcl $(LEAVES) $(HACORA) hacora/layout.tcl bin/layout.tcl | $(DEPS)
+layout: netlist $(CELLS:%=build/layout/%.mag) $(CELLS:%=build/layout/%.wiring)
+build/layout/%.wiring: designs/%.tcl $(LEAVES) $(HACORA) hacora/plan.tcl hacora/wiring.tcl | $(DEPS)
+	tclsh bin/hacora plan $* $@
+build/layout/%.mag build/gds/%.gds build/lef/%.lef: designs/%.tcl $(LEAVES) $(HACORA) hacora/plan.tcl hacora/layout.tcl bin/layout.tcl | $(DEPS)
 	@mkdir -p build/layout
 	HACORA_CELL=$* $(MAGIC) bin/layout.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^layout:' build/layout/$*.log
+
+# LAYOUT CHECK
+# The substrate ring and the input rows' end dummies, read from the GDS.
+check-layout: build/gds/double_tail.gds
+	$(PYTHON_EXE) scripts/check_layout.py gds build/gds/double_tail.gds --cell double_tail
 
 # VIEWS
 update-views: layout

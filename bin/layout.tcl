@@ -2,6 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells units.tcl]
 source [file join $root hacora design.tcl]
+source [file join $root hacora plan.tcl]
 source [file join $root hacora layout.tcl]
 if {[catch {
     set size [hacora::layout::build $::env(HACORA_CELL) $root]

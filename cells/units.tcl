@@ -13,22 +13,22 @@ namespace eval units {
     variable segment_width 0.41
 
     # LEAVES
-    # kind: polarity, drawn width, role
+    # kind: polarity, drawn width, role, and the drawing that serves it
     variable leaves {
-        input_pair_finger_n {polarity n width 2.0 role input}
-        input_pair_finger_p {polarity p width 2.0 role input}
-        dummy_n             {polarity n width 2.0 role dummy}
-        dummy_p             {polarity p width 2.0 role dummy}
-        tail_n              {polarity n width 1.0 role tail}
-        tail_p              {polarity p width 1.0 role tail}
-        latch_tail_p        {polarity p width 2.0 role tail}
-        reset_switch_n      {polarity n width 1.0 role reset}
-        reset_switch_p      {polarity p width 1.0 role reset}
-        latch_half_n        {polarity n width 1.0 role latch}
-        latch_half_p        {polarity p width 2.0 role latch}
-        stage2_input_n      {polarity n width 1.0 role stage2}
-        clock_inverter_n    {polarity n width 1.0 role clock}
-        clock_inverter_p    {polarity p width 1.0 role clock}
+        input_pair_finger_n {polarity n width 2.0 role input drawing nfet_finger_2um}
+        input_pair_finger_p {polarity p width 2.0 role input drawing pfet_finger_2um}
+        dummy_n             {polarity n width 2.0 role dummy drawing dummy_n}
+        dummy_p             {polarity p width 2.0 role dummy drawing dummy_p}
+        tail_n              {polarity n width 1.0 role tail drawing nfet_finger_1um}
+        tail_p              {polarity p width 1.0 role tail drawing pfet_finger_1um}
+        latch_tail_p        {polarity p width 2.0 role tail drawing pfet_finger_2um}
+        reset_switch_n      {polarity n width 1.0 role reset drawing nfet_finger_1um}
+        reset_switch_p      {polarity p width 1.0 role reset drawing pfet_finger_1um}
+        latch_half_n        {polarity n width 1.0 role latch drawing nfet_finger_1um}
+        latch_half_p        {polarity p width 2.0 role latch drawing pfet_finger_2um}
+        stage2_input_n      {polarity n width 1.0 role stage2 drawing nfet_finger_1um}
+        clock_inverter_n    {polarity n width 1.0 role clock drawing nfet_finger_1um}
+        clock_inverter_p    {polarity p width 1.0 role clock drawing pfet_finger_1um}
     }
 
     variable models {

@@ -1,6 +1,7 @@
 # First-cut double tail (doc/sizing/double_tail.md). The finger counts come from
-# hand estimates checked by schematic runs with lumped wiring; Hacora's sizing
-# will replace them once it is built.
+# hand estimates checked by schematic runs with lumped wiring, with eight input
+# fingers on each side since the compact floor plan; Hacora's sizing will
+# replace them once it is built.
 
 set cell double_tail
 set topology double_tail
@@ -10,47 +11,59 @@ set mirror {inp inn fp fn qp qn outn outp}   ;# left net, right net
 # ROWS
 # Bottom to top. A row alternates contact nets and fingers, {leaf gate}, and
 # starts and ends on a contact. A dummy's gate is tied to the rail inside the
-# leaf, and a dummy at the right end is drawn mirrored.
+# leaf, and a dummy at the right end is drawn mirrored. Each input row is its
+# own mirror image (A A B B A A B B), and the two rows of a pair share one
+# centroid. The second stage is split over four rows so that no row is much
+# wider than the latch. The latch nfet and pfet rows are adjacent, and the
+# rows that share fn, fp and clkb sit next to them.
 set rows {
     nfet_input_1 {rail vss sequence {
-        vss {dummy_n} fn {input_pair_finger_n inp} tn {input_pair_finger_n inn}
-        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
-        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {dummy_n} vss}}
+        vss {dummy_n} tn {input_pair_finger_n inp} fn {input_pair_finger_n inp} tn
+        {input_pair_finger_n inn} fp {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn
+        {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp {input_pair_finger_n inn} tn
+        {dummy_n} vss}}
     nfet_input_2 {rail vss sequence {
-        vss {dummy_n} fp {input_pair_finger_n inn} tn {input_pair_finger_n inp}
-        fn {input_pair_finger_n inp} tn {input_pair_finger_n inn}
-        fp {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn {dummy_n} vss}}
-    nfet_second {rail vss sequence {
+        vss {dummy_n} tn {input_pair_finger_n inn} fp {input_pair_finger_n inn} tn
+        {input_pair_finger_n inp} fn {input_pair_finger_n inp} tn {input_pair_finger_n inn} fp
+        {input_pair_finger_n inn} tn {input_pair_finger_n inp} fn {input_pair_finger_n inp} tn
+        {dummy_n} vss}}
+    nfet_first {rail vss sequence {
         tn {stage2_input_n qp} fp {stage2_input_n qp} tn {tail_n clk}
         vss {reset_switch_n clkb} qp {reset_switch_n clkb}
-        vss {stage2_input_n fp} outn {latch_half_n outp} vss {latch_half_n outp}
-        outn {latch_half_n outp} vss {latch_half_n outp} outn {stage2_input_n fp}
         vss {clock_inverter_n clk} clkb {clock_inverter_n clk} vss {clock_inverter_n clk}
         clkb {clock_inverter_n clk} vss {clock_inverter_n clk} clkb {clock_inverter_n clk}
-        vss {stage2_input_n fn} outp {latch_half_n outn} vss {latch_half_n outn}
-        outp {latch_half_n outn} vss {latch_half_n outn} outp {stage2_input_n fn}
         vss {reset_switch_n clkb} qn {reset_switch_n clkb}
         vss {tail_n clk} tn {stage2_input_n qn} fn {stage2_input_n qn} tn}}
+    nfet_latch {rail vss sequence {
+        vss {stage2_input_n fp} outn {latch_half_n outp} vss {latch_half_n outp}
+        outn {latch_half_n outp} vss {latch_half_n outp} outn {stage2_input_n fp}
+        vss {stage2_input_n fn} outp {latch_half_n outn} vss {latch_half_n outn}
+        outp {latch_half_n outn} vss {latch_half_n outn} outp {stage2_input_n fn} vss}}
     pfet_latch {rail vdd sequence {
         vdd {latch_tail_p clkb} t2 {latch_half_p outp} outn {latch_half_p outp}
         t2 {latch_half_p outp} outn {latch_half_p outp} t2 {latch_half_p outp}
         outn {latch_half_p outp} t2 {latch_tail_p clkb} vdd {latch_tail_p clkb}
-        t2 {latch_tail_p clkb} vdd {latch_tail_p clkb} t2 {latch_half_p outn} outp {latch_half_p outn}
+        t2 {latch_tail_p clkb} vdd {latch_tail_p clkb} t2 {latch_half_p outn} outp
+        {latch_half_p outn}
         t2 {latch_half_p outn} outp {latch_half_p outn} t2 {latch_half_p outn}
         outp {latch_half_p outn} t2 {latch_tail_p clkb} vdd}}
-    pfet_first {rail vdd sequence {
-        tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb}
-        vdd {tail_p clkb} tp {tail_p clkb} vdd {reset_switch_p clk} fp {reset_switch_p clk}
+    pfet_clock {rail vdd sequence {
+        vdd {reset_switch_p clk} fp {reset_switch_p clk}
         vdd {clock_inverter_p clk} clkb {clock_inverter_p clk} vdd {clock_inverter_p clk}
         clkb {clock_inverter_p clk} vdd {clock_inverter_p clk} clkb {clock_inverter_p clk}
-        vdd {reset_switch_p clk} fn {reset_switch_p clk} vdd {tail_p clkb} tp {tail_p clkb}
-        vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp}}
+        vdd {reset_switch_p clk} fn {reset_switch_p clk} vdd}}
+    pfet_tail {rail vdd sequence {
+        tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb}
+        vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb}
+        tp {tail_p clkb} vdd {tail_p clkb} tp {tail_p clkb} vdd {tail_p clkb} tp}}
     pfet_input_1 {rail vdd sequence {
-        vdd {dummy_p} qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
-        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp}
-        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn {dummy_p} vdd}}
+        vdd {dummy_p} tp {input_pair_finger_p inp} qp {input_pair_finger_p inp} tp
+        {input_pair_finger_p inn} qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp
+        {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn {input_pair_finger_p inn} tp
+        {dummy_p} vdd}}
     pfet_input_2 {rail vdd sequence {
-        vdd {dummy_p} qn {input_pair_finger_p inn} tp {input_pair_finger_p inp}
-        qp {input_pair_finger_p inp} tp {input_pair_finger_p inn}
-        qn {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {dummy_p} vdd}}
+        vdd {dummy_p} tp {input_pair_finger_p inn} qn {input_pair_finger_p inn} tp
+        {input_pair_finger_p inp} qp {input_pair_finger_p inp} tp {input_pair_finger_p inn} qn
+        {input_pair_finger_p inn} tp {input_pair_finger_p inp} qp {input_pair_finger_p inp} tp
+        {dummy_p} vdd}}
 }

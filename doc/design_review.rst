@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan in "Comparator architecture" has been read by three reviews. The
+The plan in "Comparator architecture" has been read by four reviews. The
 first is "Design review of the comparator architecture". It raised twelve
 findings (DR-01 to DR-12), and the plan now carries the fix for each. A second
 review read the plan and the specification without simulating and raised four
 more cases, which we call R2-1 to R2-4. A third review, in the same document,
-read the plan as changed after the first cut and raised DR-13 to DR-17. This
-page carries DR-13 and DR-16, which concern the noise bench. DR-14, DR-15 and
-DR-17 concern the layout and come with it.
+read the plan as changed after the first cut and raised DR-13 to DR-17. A
+fourth review read the requirements of the compact layout and the change we
+proposed to the plan's Layout section before it was built, and raised eight
+cases, which we call R4-1 to R4-8.
 
 This page tracks each case with its failure, its severity, the fix and what
 covers it. The first cut builds the decision bench, its cases and the sign-off
@@ -44,7 +45,21 @@ R2-3   high      probit tests with a known split (``tests/noise_test.tcl``)
 R2-4   high      noise at 125 C run once; later work
                  (``hacora:crossings:high_supply``)
 DR-13  high      extracted noise corner timed, CI timed under ``taskset -c 0,1``
+DR-14  high      ``tests/wiring_cell.tcl`` after sign-off, ``tests/wiring_test.tcl``
+DR-15  medium    the plan's mirror check (``tests/plan_test.tcl``); the layout
+                 check's symmetry part after sign-off
 DR-16  medium    probit tests with a known split (``tests/noise_test.tcl``)
+DR-17  medium    the layout check's symmetry part (``tests/layout_check_test.py``,
+                 and after sign-off); listed miss ``layout_symmetry_double_tail``
+R4-1   high      the symmetry part after sign-off; listed miss
+R4-2   high      Magic DRC in sign-off; the plan's track and spine pitch
+R4-3   medium    open; named in the floor plan note
+R4-4   medium    the plan's mirror check on the split rows
+R4-5   medium    ``tests/wiring_test.tcl``, ``tests/wiring_cell.tcl``
+R4-6   medium    ``tests/layout_check_test.py`` (a finger between the dummy and
+                 the pair)
+R4-7   medium    open (``double_tail:layout:latch_half``)
+R4-8   low       the floor plan note; LEF written by Magic
 =====  ========  ==============================================================
 
 First review
@@ -401,3 +416,186 @@ and prints the split as ``hysteresis_mv``.
 Covered by ``tests/noise_test.tcl``, which reads back synthetic counts with a
 known sigma, mean and split (both signs of each) within 5%, and reads 0.69 mV
 from the case above where one probit would read 0.80 mV.
+
+DR-14 The wiring estimate is three times low for dense routing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 20 um by 0.14 um metal 2 wire over metal 1 beside a neighbour at minimum
+spacing extracts 4.62 fF, against about 1.5 fF from area and fringe alone. An
+estimate that counts only area and fringe would put a compact cell's wiring
+far below its extraction, and the sizing would balance rows on the wrong
+figure.
+
+Severity is high, because the sizing's least margin rests on it.
+
+Fixed. hacora/wiring.tcl follows Magic's extraction rules with the values of
+the kit's tech file: area to the nearest shape below, sidewall coupling to the
+nearest neighbour within the halo, fringe with its shielding, and the n-well
+as a node (doc/wiring.md). The floor plan writes each net's estimate to
+build/layout/CELL.wiring. Our Magic extracts the lone wire at 1.570 fF, the
+value of area and fringe on every side, and not at the 1.41 fF that the
+review quotes, so that figure is not a test case.
+
+Covered by ``tests/wiring_test.tcl`` (hand figures and small structures
+extracted by Magic, within 0.07%) and by ``tests/wiring_cell.tcl`` after
+sign-off, which holds every net of the cell within 15% of the extracted
+netlist.
+
+DR-15 An A B B A D order cannot be mirrored
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In D A B B A D the vertical mirror maps A onto A, so inp and fn would be their
+own mirror images and fn could never be the reflection of fp.
+
+Severity is medium.
+
+The built rows already used orders that the mirror maps from A to B. The
+plan's mirror check refuses a design in which a row is neither its own image
+nor the image of another row, and names the row.
+
+Covered by ``tests/plan_test.tcl`` (a design whose rows do not mirror), and by
+the symmetry part of the layout check after sign-off.
+
+DR-17 A per-element symmetry bound passes an offset of about 1 mV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A node with 4 fF to the substrate and four couplings, each 0.02 fF heavier
+than its mirror's, passes a 2% bound per element while it is 0.16 fF heavier
+in all, which is 0.76 to 0.95 mV of offset.
+
+Severity is medium.
+
+Fixed. The symmetry part of the layout check bounds each mirror pair's total
+(wiring and junctions) within 0.02 fF and each coupling from a first-stage
+node to an output within 0.01 fF (doc/layout_check.md).
+
+Covered by ``tests/layout_check_test.py`` (each bound just past, in both
+orders) and by the check on the extracted cell after sign-off, which is a
+listed miss while the outputs' totals differ by more than the bound (see
+R4-1).
+
+Fourth review
+-------------
+
+One fresh reviewer read the requirements of the compact layout and our
+proposed change to the plan: metal 4 spines over the rows, split rows, one leaf
+per finger drawing, a layout check that finds input rows by connectivity, a
+plan that returns every rectangle, and a latch half across the n-well edge. It
+built DRC and extraction cases in Magic for R4-1, R4-2, R4-3 and R4-5, worked
+R4-4 out from the design file, and reasoned R4-6 to R4-8.
+
+R4-1 Pairs that cross the axis cannot be mirror images
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fn and fp, qn and qp, and the outputs have pins in both halves, so their
+tracks must cross the axis, and two mirror images cannot both cross it on one
+layer at one height. In one channel with spines at plus and minus 2.52 um the
+reviewer extracted fn to outn at 0.233 fF against 0.342 fF for fp to outp.
+
+Severity is high, because it is an offset the check must catch.
+
+Partly fixed. A pair that crosses takes two levels between supply shields,
+alternates which net is lower from one of its crossings to the next, and the
+stubs of both nets run to both levels, so each net sees the same stubs. The
+two spines of a pair run over the same height, a pair whose tracks only come
+near the axis shares one level, and each track ends only as far past its pins
+as its via needs. On the extracted cell every coupling pair is within its
+bound, and all totals but the outputs' are within 0.02 fF (doc/layout.md).
+
+Covered by the symmetry part of the layout check after sign-off, a listed
+miss until the outputs' totals meet the bound.
+
+R4-2 Via 3 does not fit a 0.6 um pitch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic needs a 0.33 um metal 4 pad on via 3 and 0.03 um of metal 3 past it
+along one axis. At 0.6 um the reviewer's structure failed met4.2 and met3.2,
+and at 0.63 um it was clean.
+
+Severity is high, because the cell would fail DRC.
+
+Fixed. Spines stand 0.63 um apart, metal 3 runs 0.19 um past a via 3 at a
+track's end, the packing keeps 0.3 um between track ends as drawn, and short
+tracks and spines grow to the metal 3 and metal 4 area rules.
+
+Covered by DRC in sign-off.
+
+R4-3 The clkb spine on the axis couples to the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clkb spine on the axis crossing the output tracks gave 0.41 fF to each
+output, and one metal 4 crossing over metal 3 is about 0.05 to 0.06 fF.
+
+Severity is medium, because clkb switches every cycle.
+
+Open. clkb's spines stand at plus and minus 0.945 um, and its couplings to
+the outputs are equal on both sides but not small (1.18 fF each on the
+estimate). Keeping clkb off the output channels needs a floor plan that puts
+the clock inverter next to the rows it drives and away from the latch, which
+the sizing's re-plan can take up.
+
+R4-4 Splitting rows can break the mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cut must fall on a contact whose net is its own mirror image. Cutting the
+first cut's second-stage row four fingers from the axis puts outn and outp on
+the axis.
+
+Severity is medium.
+
+Fixed by the choice of rows. Each split row of the design is its own mirror
+image, which the plan's mirror check confirms on every build.
+
+R4-5 An estimate from .mag shapes misses 15%
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic stores contacts as their own types, abutting leaves draw shared columns
+twice, and Magic couples only to the nearest facing edge, so a sum over every
+neighbour overcounts.
+
+Severity is medium.
+
+Fixed. The estimate merges each net's shapes on each layer, counts a contact
+as the layers it joins, and couples each stretch of edge to its nearest
+neighbour only.
+
+Covered by ``tests/wiring_test.tcl`` and ``tests/wiring_cell.tcl``.
+
+R4-6 The dummy rule can be fooled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A strip that ends in a rail-tied device passes even when a finger of another
+role stands between that device and the pair.
+
+Severity is medium.
+
+Fixed. The check reads the devices right beside the outermost input devices.
+The dummy's width and length against the pair's are not checked, which
+doc/layout_check.md says.
+
+Covered by ``tests/layout_check_test.py`` (a plain finger between the dummy
+and the pair, which a check of the strip's ends passes).
+
+R4-7 A latch half across the n-well edge opens the n-well ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We had proposed to leave the latch pfets outside the n-tap ring. The reviewer
+showed that the joined gates can instead hop the ring on metal 2 and keep it
+closed.
+
+Severity is medium.
+
+Open. The latch half leaf with both devices is not built. The latch nfet and
+pfet stay in separate, adjacent rows on the shared finger drawings, and
+``double_tail:layout:latch_half`` stays pending.
+
+R4-8 Metal 4 spines and ports
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan named metal 1 to 3 for wiring, and metal 4 in the cell blocks a
+parent's metal 4 straps.
+
+Severity is low.
+
+Recorded. The spines and the signal ports are on metal 4, which doc/layout.md
+states and Magic's LEF carries as pins and obstruction.

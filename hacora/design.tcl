@@ -149,7 +149,9 @@ proc hacora::expand_row {path row spec} {
         set kind [lindex $finger 0]
         set left [lindex $sequence [expr {$index - 1}]]
         set right [lindex $sequence [expr {$index + 1}]]
-        set leaf_polarity [units::leaf $kind polarity]
+        if {[catch {units::leaf $kind polarity} leaf_polarity]} {
+            error "hacora: $path row $row: $leaf_polarity"
+        }
         if {$polarity eq ""} {
             set polarity $leaf_polarity
         } elseif {$polarity ne $leaf_polarity} {

@@ -8,6 +8,7 @@ cells=("$@")
 out=build/test
 rm -rf "$out"
 mkdir -p "$out"
+python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
 magic_run=(magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
 
 passed=0
@@ -61,6 +62,9 @@ sign() {
 
 # TESTS
 run netlist tclsh tests/netlist_test.tcl
+run plan tclsh tests/plan_test.tcl
+run wiring tclsh tests/wiring_test.tcl
+run layout_check "$python_exe" tests/layout_check_test.py
 run spec tclsh tests/spec_test.tcl
 run tables tclsh tests/tables_test.tcl
 run leaves leaves
@@ -78,8 +82,14 @@ for cell in "${cells[@]}"; do
     grep -E '^(PASS|FAIL|ERROR|OPEN|N/A) |^SIGNOFF|^figures:' "$out/signoff_$cell.log" | sed 's/^/    /'
 done
 
-# after sign-off, whose tt noise run it repeats
+# after sign-off, whose tt noise run it repeats and whose extracted netlist
+# the wiring estimate and the symmetry check read
 run noise_repeat bash tests/noise_repeat.sh
+for cell in "${cells[@]}"; do
+    run "wiring_$cell" tclsh tests/wiring_cell.tcl "$cell"
+    run "layout_symmetry_$cell" "$python_exe" scripts/check_layout.py symmetry \
+        "build/signoff/$cell/netlists/$cell.spice" --design "designs/$cell.tcl"
+done
 
 echo "listed misses: $missed"
 echo "$passed passed, $failed failed" | tee "$out/summary"

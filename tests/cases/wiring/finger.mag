@@ -2,11 +2,9 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1798198685
-<< nwell >>
-rect -61 -36 187 436
-<< pmoslvt >>
+<< nmoslvt >>
 rect 28 0 98 400
-<< pdiff >>
+<< ndiff >>
 rect -25 388 28 400
 rect -25 12 -17 388
 rect 17 12 28 388
@@ -15,7 +13,7 @@ rect 98 388 151 400
 rect 98 12 109 388
 rect 143 12 151 388
 rect 98 0 151 12
-<< pdiffc >>
+<< ndiffc >>
 rect -17 12 17 388
 rect 109 12 143 388
 << poly >>

@@ -12,10 +12,11 @@ The second block, `modified_latch`, is not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | installs missing Debian packages, builds the device tables, writes the netlist, tiles the layout and writes GDS and LEF under build/ |
+| `make` | installs missing Debian packages, builds the device tables, writes the netlist, tiles the layout and writes GDS, LEF and the wiring estimate under build/ |
 | `make tables` | runs the ngspice sweeps and mismatch runs of every leaf geometry and writes the tables and their figures to build/tables/ (doc/tables.md), printing its time |
 | `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
 | `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md); signoff takes every core it may use, so run it under taskset on a shared machine |
+| `make check-layout` | checks build/gds/double_tail.gds for one closed substrate ring round every device and a dummy beside each end of every input row (doc/layout_check.md) |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 
 ## Tools
@@ -33,11 +34,15 @@ that every failing item is listed in signoff/pending with its reason, and
 
 ## Layout
 
-Leaf cells under cells/ are drawn in Magic from paint, one finger each, and
-cells/units.tcl gives their geometry. hacora/layout.tcl runs inside Magic and
-places the rows of designs/CELL.tcl mirror-symmetric about a vertical axis,
-with metal 2 stubs and spines and metal 3 tracks, a substrate ring round the
-cell, an n-well tap ring round the pfet rows and a row of taps under every rail.
+Leaf cells under cells/ are drawn in Magic from paint, one finger each: an
+nfet and a pfet finger at 1 um and at 2 um, a dummy of each polarity and a
+ring segment of each kind. cells/units.tcl gives their geometry and the
+drawing that serves each role of the design file. The floor plan,
+hacora/plan.tcl, runs under tclsh: it places the rows of designs/CELL.tcl
+mirror-symmetric about a vertical axis, assigns metal 2 stubs, metal 3 tracks
+and metal 4 spines, and returns every rectangle with its net. hacora/layout.tcl
+paints exactly that inside Magic. The plan's wiring estimate per net goes to
+build/layout/CELL.wiring (doc/layout.md, doc/wiring.md).
 
 ## Benches
 

@@ -34,8 +34,8 @@ at L = 0.35 um.
 
 | group | gate | fingers x width | total width |
 |---|---|---|---|
-| nfet input pair, each side | inp, inn | 6 x 2 um | 12 um |
-| pfet input pair, each side | inp, inn | 6 x 2 um | 12 um |
+| nfet input pair, each side | inp, inn | 8 x 2 um | 16 um |
+| pfet input pair, each side | inp, inn | 8 x 2 um | 16 um |
 | nfet tail | clk | 2 x 1 um | 2 um |
 | pfet tail | clkb | 14 x 1 um | 14 um |
 | fn, fp precharge, each | clk | 2 x 1 um | 2 um |
@@ -51,13 +51,14 @@ at L = 0.35 um.
 ## Hand estimates
 
 **Input pairs.** The exploratory mismatch run in "Comparator architecture"
-(Budgets) gave 6.8 mV for a 4 um by 0.35 um nfet pair, a Pelgrom coefficient of about
-6.8 x sqrt(1.4) = 8.0 mV um. With 12 um by 0.35 um (4.2 um2) per side, one
-pair contributes 8.0 / sqrt(4.2) = 3.9 mV, close to the 4.0 mV that the offset
-budget of the same section gives to the pairs. The pfet pair gets the same gate area until
-the mismatch tables give its own coefficient. Each pair is drawn as two rows
-of six fingers in the pattern D A B B A A B D over D B A A B B A D, so both
-sides share one centroid.
+(Budgets) gave 6.8 mV for a 4 um by 0.35 um nfet pair, a Pelgrom coefficient
+of about 6.8 x sqrt(1.4) = 8.0 mV um. The first cut had 12 um by 0.35 um
+(4.2 um2) per side, so one pair contributed 8.0 / sqrt(4.2) = 3.9 mV. With
+the compact floor plan each side has 16 um (5.6 um2), or 3.4 mV per pair. The
+pfet pair gets the same gate area until the mismatch tables give its own
+coefficient. Each pair is drawn as two rows of eight fingers, A A B B A A B B
+over B B A A B B A A with a dummy at each end, so both sides share one
+centroid.
 
 **Gate capacitance.** The clock-energy hand check (tests/clock_energy.sh)
 counts oxide and overlap capacitance from the kit's model parameters, which
@@ -99,36 +100,66 @@ which the extracted runs below confirm:
 
 ## Results
 
-Figures from `signoff run signoff/double_tail.toml` on the extracted layout
-(the `make test` run of the commit that set these counts), 1 mV input,
-250 MHz, 10 fF per output.
+Figures from `signoff run signoff/double_tail.toml` on the extracted layout of
+the compact floor plan (doc/layout.md), 1 mV input, 250 MHz, 10 fF per output.
+The first cut's figures, with six input fingers per side and the first
+tiler, are in the second table.
 
 | corner | delay at vicm 0.7 V | correct at vicm 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V |
 |---|---|---|
-| tt | 1.28 ns | all five |
-| ss | 1.54 ns | 0.5 V late (1.93 ns), 0.6 V late (1.95 ns), others correct |
-| ff | 1.06 ns | all five |
-| sf | 1.29 ns | 0.5 V late (1.74 ns), others correct |
-| fs | 1.34 ns | all five |
+| tt | 1.13 ns | all five |
+| ss | 1.41 ns | 0.5 V late (1.69 ns), 0.6 V late (1.66 ns), others correct |
+| ff | 0.94 ns | all five |
+| sf | 1.17 ns | all five |
+| fs | 1.18 ns | all five |
 
-| row | figure | specification | status |
-|---|---|---|---|
-| decision_time | 1.54 ns (ss) | at most 1.6 ns | met |
-| common_mode | 3 of 25 points miss | all correct | pending |
-| energy | 889 fJ (tt) | at most 400 fJ | pending |
-| area | 1520 um2 (27.35 by 54.81 um) | at most 900 um2 | pending |
+| row | first cut | compact floor plan | specification | status |
+|---|---|---|---|---|
+| decision_time | 1.54 ns (ss) | 1.41 ns (ss) | at most 1.6 ns | met |
+| common_mode | 3 of 25 points miss | 2 of 25 points miss | all correct | pending |
+| energy | 889 fJ (tt) | 767 fJ (tt) | at most 400 fJ | pending |
+| area | 1520 um2 | 866.5 um2 (14.68 by 57.79 um and implants) | at most 900 um2 | met |
+| offset | 5.34 mV | 4.82 mV | at most 6 mV | met |
 
-The three points that miss are slow, not wrong. Rerunning signoff's
+The input pairs went from six to eight fingers per side with the compact
+floor plan. With six, that floor plan read 6.35 mV over the 40 samples,
+because the draw of samples follows the device order of the extraction
+(doc/layout.md).
+
+The first cut's points that missed were slow, not wrong. Rerunning signoff's
 extracted deck at ss and vicm 0.5 V with vid set to 1, 2, 4 and 8 mV gave
 1.92, 1.75, 1.59 and 1.43 ns, so each halving of the input costs about
 0.17 ns. That is a regeneration time constant of about 0.25 ns, which is what
 the sizing has to shorten at the weak-pfet corners.
 
+## Wiring
+
+`double_tail.wiring_fF` is the sum, over the eleven switched nets (clk, clkb,
+fn, fp, qn, qp, outn, outp, tn, tp, t2), of every capacitor on the net in the
+extracted netlist. It is 208.4 fF on the compact floor plan, from the sign-off
+run above, against 255.7 fF on the first cut. The floor plan's own estimate
+(build/layout/double_tail.wiring, doc/wiring.md) is in the third column and is
+what the model and the sizing read.
+
+| net | first cut | compact, extracted | compact, estimate |
+|---|---|---|---|
+| clk | 19.5 fF | 16.7 fF | 16.0 fF |
+| clkb | 44.8 fF | 27.5 fF | 26.0 fF |
+| fn, fp | 21.9, 21.8 fF | 16.7, 16.7 fF | 16.3, 16.3 fF |
+| qn, qp | 18.5, 18.4 fF | 16.5, 16.5 fF | 16.1, 16.1 fF |
+| outn, outp | 22.8, 22.7 fF | 17.8, 17.8 fF | 16.7, 16.7 fF |
+| tn | 29.5 fF | 24.0 fF | 23.4 fF |
+| tp | 25.9 fF | 24.9 fF | 23.8 fF |
+| t2 | 10.0 fF | 13.3 fF | 12.6 fF |
+| inp, inn | 23.9, 24.1 fF | 24.4, 24.4 fF | 22.7, 22.7 fF |
+
+tn, tp and the input nets carry the two extra input fingers on each side.
+
 ## Variants tried after extraction
 
-Each variant below changed one group of the cell as drawn, was tiled and run
-through signoff's spec check, and did worse on the common-mode row (3 of 25
-points missing as drawn).
+Each variant below changed one group of the first cut as drawn, was tiled
+with the first tiler and run through signoff's spec check, and did worse on
+the common-mode row (3 of 25 points missing as drawn).
 
 | variant | points missing | ss delay at vicm 0.7 V | energy at tt |
 |---|---|---|---|
@@ -145,15 +176,11 @@ The nfet tail of 4 um missed at vicm 0.9 V by deciding wrongly. Rerunning
 its ss deck there with vid set to 1, 2 and 4 mV gave wrong decisions at 1 mV
 and correct but late ones at 2 mV (1.84 ns), which puts its systematic offset
 near 1 mV, as large as the test input. The wider pfet pair missed at vicm
-0.5 V even at tt and ff, which was not traced further. The extracted coupling
-of the cell as drawn differs between the two halves by up to 0.1 fF (for
-example fn to outn 0.63 fF against fp to outp 0.73 fF).
+0.5 V even at tt and ff, which was not traced further.
 
 ## What the sizing must change
 
-- Shorten the latch time constant at ss and sf without loading clkb further,
-  for example by a smaller output wiring load rather than wider latch devices.
-- Bring the clock network down. It is about half of the energy.
-- Fewer and narrower rows, which is also the only way to the area row.
-- Margin against layout offset at 1 mV, which the tiler must help with by
-  drawing the two halves with equal coupling.
+- Shorten the latch time constant at ss without loading clkb further.
+- Bring the clock network down. clkb is still the largest switched node.
+- Fewer fingers on the second stage and the tails, which is where most of the
+  energy now is.
