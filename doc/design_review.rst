@@ -58,7 +58,7 @@ R4-4   medium    the plan's mirror check on the split rows
 R4-5   medium    ``tests/wiring_test.tcl``, ``tests/wiring_cell.tcl``
 R4-6   medium    ``tests/layout_check_test.py`` (a finger between the dummy and
                  the pair)
-R4-7   medium    open (``double_tail:layout:latch_half``)
+R4-7   medium    open (``hacora:layout:check:latch_half``)
 R4-8   low       the floor plan note; LEF written by Magic
 =====  ========  ==============================================================
 
@@ -587,7 +587,7 @@ Severity is medium.
 
 Open. The latch half leaf with both devices is not built. The latch nfet and
 pfet stay in separate, adjacent rows on the shared finger drawings, and
-``double_tail:layout:latch_half`` stays pending.
+``hacora:layout:check:latch_half`` stays pending.
 
 R4-8 Metal 4 spines and ports
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
