@@ -162,7 +162,7 @@ proc hacora::plan::check_mirror {design} {
             }
         }
         if {!$found} {
-            error "layout: row $name has no mirror image among the rows"
+            error "plan: row $name has no mirror image among the rows"
         }
     }
 }
@@ -200,7 +200,7 @@ proc hacora::plan::plan {design} {
             set well_row $index
         }
         if {$polarity eq "n" && $well_row >= 0} {
-            error "layout: nfet row $name above the pfet rows"
+            error "plan: nfet row $name above the pfet rows"
         }
         dict set info $name [dict create width [lindex $widths 0] contacts $contacts \
             left [expr {-$slots * $pitch / 2.0}] half [expr {$slots * $pitch / 2.0}] \
@@ -208,7 +208,7 @@ proc hacora::plan::plan {design} {
         incr index
     }
     if {$well_row <= 0} {
-        error "layout: the cell needs nfet rows below pfet rows"
+        error "plan: the cell needs nfet rows below pfet rows"
     }
 
     # pins of each channel; channel k lies below row k and holds the gates
@@ -262,7 +262,7 @@ proc hacora::plan::plan {design} {
     }
     foreach port [dict get $design ports] {
         if {$port ni {vdd vss} && ![dict exists $span $port]} {
-            error "layout: port $port reaches no finger"
+            error "plan: port $port reaches no finger"
         }
     }
     set needed {}
@@ -466,7 +466,7 @@ proc hacora::plan::pack {design pins spines crossing} {
             }
         }
         if {!$more} {
-            error "layout: no level order suits the tracks [lindex $result 1]"
+            error "plan: no level order suits the tracks [lindex $result 1]"
         }
         set crossings $start
     }
@@ -951,7 +951,7 @@ proc hacora::plan::track_at {tracks net x kind} {
             return $y
         }
     }
-    error "layout: no track of $net reaches x = $x"
+    error "plan: no track of $net reaches x = $x"
 }
 
 
