@@ -983,6 +983,13 @@ proc hacora::plan::flat_shapes {layout folder} {
     return $flat
 }
 
+# Each net's wiring capacitance from the plan and its leaves (doc/wiring.md).
+proc hacora::plan::estimate {layout} {
+    variable ::hacora::root
+    set shapes [flat_shapes $layout [file join $root cells]]
+    return [hacora::wiring::estimate $shapes [hacora::wiring::read_tech]]
+}
+
 # Wire length per layer of each net, from the plan's own shapes.
 proc hacora::plan::lengths {layout} {
     set lengths {}
@@ -998,11 +1005,9 @@ proc hacora::plan::lengths {layout} {
 # Writes the plan's outline and each net's wiring: capacitance in fF (all of
 # it, and the part to the substrate) and wire length in um per layer.
 proc hacora::plan::write_wiring {cell path} {
-    variable ::hacora::root
     set design [hacora::read_design $cell]
     set layout [layout $design]
-    set shapes [flat_shapes $layout [file join $root cells]]
-    set estimate [hacora::wiring::estimate $shapes [hacora::wiring::read_tech]]
+    set estimate [estimate $layout]
     set lengths [lengths $layout]
     lassign [dict get $layout outline] x1 y1 x2 y2
 

@@ -33,12 +33,7 @@ namespace eval hacora::wiring {
 # TECH FILE
 
 proc hacora::wiring::tech_lines {path} {
-    if {![file isfile $path]} {
-        error "tech file $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [hacora::read_text $path "tech file $path not found"]
     set lines {}
     set number 0
     set pending ""
@@ -885,12 +880,7 @@ proc hacora::wiring::femtofarads {word} {
 # Sum of the capacitors on each net of a SPICE netlist, in fF. Magic's
 # substrate node VSUBS is counted as the substrate net.
 proc hacora::wiring::netlist_totals {path substrate} {
-    if {![file isfile $path]} {
-        error "netlist $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [hacora::read_text $path "netlist $path not found"]
 
     # continuation lines joined
     set cards {}
@@ -1016,12 +1006,7 @@ proc hacora::wiring::read_leaf {path} {
     variable leaf_ignored
     variable standing
     variable wells
-    if {![file isfile $path]} {
-        error "leaf $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [hacora::read_text $path "leaf $path not found"]
     set leaf [file rootname [file tail $path]]
 
     # RECTANGLES AND LABELS

@@ -6,9 +6,7 @@ source [file join [file dirname [info script]] check.tcl]
 
 set cell [lindex $argv 0]
 set netlist [file join $hacora::root build signoff $cell netlists $cell.spice]
-set layout [hacora::plan::layout [hacora::read_design $cell]]
-set shapes [hacora::plan::flat_shapes $layout [file join $hacora::root cells]]
-set estimate [hacora::wiring::estimate $shapes [hacora::wiring::read_tech]]
+set estimate [hacora::plan::estimate [hacora::plan::layout [hacora::read_design $cell]]]
 set result [hacora::wiring::compare $estimate $netlist vss]
 dict for {net figures} [dict get $result nets] {
     dict with figures {

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root hacora wiring.tcl]
+lappend auto_path $root
+package require hacora
 
 source [file join $root tests check.tcl]
 set cases [file join $root tests cases wiring]
