@@ -62,9 +62,9 @@ build/layout/%.mag build/gds/%.gds build/lef/%.lef: designs/%.tcl $(LEAVES) $(HA
 	@grep '^layout:' build/layout/$*.log
 
 # LAYOUT CHECK
-# The substrate ring and the input rows' end dummies, read from the GDS.
+# The substrate ring, the input rows of the design and their end dummies, read from the GDS.
 check-layout: build/gds/double_tail.gds
-	$(PYTHON_EXE) scripts/check_layout.py gds build/gds/double_tail.gds --cell double_tail
+	$(PYTHON_EXE) scripts/check_layout.py gds build/gds/double_tail.gds --cell double_tail --design designs/double_tail.tcl
 
 # VIEWS
 update-views: layout

@@ -10,10 +10,17 @@ proc hacora::load_units {} {
     }
 }
 
-# The model library of a kit folder under PDK_ROOT (default /opt/pdk).
+# The Makefile gives PDK_ROOT its default and exports it, so Hacora refuses to
+# guess one.
+proc hacora::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "hacora: PDK_ROOT is not set (the Makefile sets it, /opt/pdk by default)"
+    }
+    return $::env(PDK_ROOT)
+}
+
 proc hacora::model_library {{folder sky130A}} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk $folder libs.tech combined sky130.lib.spice]
+    return [file join [pdk_root] $folder libs.tech combined sky130.lib.spice]
 }
 
 # The whole text of a file, or an error with the message given for a missing one.
@@ -30,7 +37,10 @@ proc hacora::read_text {path missing} {
 # NGSPICE
 # Runs in the folder with the kit's compatibility mode, as the sign-off
 # benches do. Fails on a non-zero exit, on any error line, on a measure that
-# failed and on a missing end marker.
+# failed, on a netlist line that ngspice ignored and on a missing end marker,
+# each with its own message. The first error line decides between a failed
+# measure and any other error. ngspice drops a malformed device line with only
+# a warning and simulates the rest, so such a warning is an error here.
 proc hacora::ngspice {folder deck marker} {
     set path [file join $folder deck.sp]
     set log [file join $folder ngspice.log]
@@ -47,9 +57,14 @@ proc hacora::ngspice {folder deck marker} {
     }
     set text [hacora::read_text $log "no ngspice log $log"]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|\merror:|\mfailed\M} $line]} {
-            error "hacora: ngspice reported '$line' in $log"
+        if {[regexp -nocase {^\s*warning:.*\mignored\M} $line]} {
+            error "hacora: ngspice ignored a line, '$line' in $log"
         }
+        if {![regexp -nocase {^\s*(error|fatal)|\merror:|\mfailed\M} $line]} continue
+        if {[regexp -nocase {^\s*(error:\s*measure|meas(ure)?)\M} $line]} {
+            error "hacora: ngspice measure failed, '$line' in $log"
+        }
+        error "hacora: ngspice reported '$line' in $log"
     }
     if {[string first $marker $text] < 0} {
         error "hacora: ngspice stopped before '$marker' in $log"

@@ -607,17 +607,17 @@ proc hacora::plan::settle {design pins levels group stacked pitch apart} {
 }
 
 # Adds the group to the levels in trial if metal 3 spacing and stub order allow.
-proc hacora::plan::admit {design pins trialName group offsets start pitch share apart} {
-    upvar 1 $trialName trial
+proc hacora::plan::admit {design pins trial group offsets start pitch share apart} {
+    upvar 1 $trial levels
     set wanted {}
     foreach member $group offset $offsets {
         set level [expr {$start + $offset}]
-        if {$share && ![fits $trial $level $member $pitch]} {
+        if {$share && ![fits $levels $level $member $pitch]} {
             return 0
         }
         if {$apart && [self_symmetric $design $member]} {
             foreach side {-1 1} {
-                foreach item [lindex $trial [expr {$level + $side}]] {
+                foreach item [lindex $levels [expr {$level + $side}]] {
                     if {[lindex $item 0] ne [lindex $member 0] && [self_symmetric $design $item]
                             && [overlaps $item $member 0]} {
                         return 0
@@ -628,7 +628,7 @@ proc hacora::plan::admit {design pins trialName group offsets start pitch share 
         lappend wanted [list $member $level]
     }
     set level 0
-    foreach items $trial {
+    foreach items $levels {
         foreach item $items {
             foreach pair $wanted {
                 lassign $pair member at
@@ -648,7 +648,7 @@ proc hacora::plan::admit {design pins trialName group offsets start pitch share 
     }
     foreach pair $wanted {
         lassign $pair member at
-        lset trial $at [concat [lindex $trial $at] [list $member]]
+        lset levels $at [concat [lindex $levels $at] [list $member]]
     }
     return 1
 }

@@ -375,8 +375,11 @@ proc hacora::tables::crossing {curve current step} {
         set high [lindex $curve $k]
         if {$high >= $current} {
             set low [lindex $curve [expr {$k - 1}]]
-            if {$low <= 0 || $low >= $current} {
+            if {$low >= $current} {
                 error "hacora: drain current reaches $current A at the first sweep point"
+            }
+            if {$low <= 0} {
+                error "hacora: drain current is $low A at sweep point [expr {$k - 1}], where the log interpolation needs it positive"
             }
             set slope [expr {(log($high) - log($low)) / $step}]
             set vgs [expr {($k - 1) * $step + (log($current) - log($low)) / $slope}]

@@ -28,6 +28,7 @@ namespace eval hacora::wiring {
     variable fringe_multiplier 0.02
     variable nm_per_um 1000
     variable bucket 2000              ;# nm, side of a spatial index bucket
+    variable bound {0.85 1.15}        ;# estimate over extraction, inclusive
 }
 
 # TECH FILE
@@ -97,10 +98,7 @@ proc hacora::wiring::read_tech {{path ""}} {
     variable wires
     variable wells
     if {$path eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
-            error "PDK_ROOT is not set, so the kit's tech file cannot be found"
-        }
-        set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+        set path [file join [hacora::pdk_root] sky130A libs.tech magic sky130A.tech]
     }
     set sections [tech_sections $path]
     foreach name {types aliases contact extract} {
@@ -942,11 +940,19 @@ proc hacora::wiring::netlist_totals {path substrate} {
 }
 
 # Every estimated net against the extracted netlist: estimate and extracted
-# totals in fF, their ratio, and the worst ratio. The substrate is the net
-# that the substrate is tied to, so its estimate takes every net's ground.
+# totals in fF, their ratio and its verdict against the bound, the nets
+# outside the bound, and the worst ratio. The substrate is the net that the
+# substrate is tied to, so its estimate takes every net's ground.
 proc hacora::wiring::compare {estimates netlist_path {substrate vss}} {
+    variable bound
+    if {[llength $bound] != 2 || ![string is double -strict [lindex $bound 0]]
+            || ![string is double -strict [lindex $bound 1]] || [lindex $bound 0] >= [lindex $bound 1]} {
+        error "wiring: garbled bound '$bound'"
+    }
+    lassign $bound low high
     set totals [netlist_totals $netlist_path $substrate]
     set nets [dict create]
+    set outside {}
     set worst {}
     dict for {net figures} $estimates {
         if {$net eq $substrate} {
@@ -970,7 +976,11 @@ proc hacora::wiring::compare {estimates netlist_path {substrate vss}} {
             error "net $net has no capacitance in the netlist $netlist_path"
         }
         set ratio [expr {$estimate / $extracted}]
-        dict set nets $net [dict create estimate $estimate extracted $extracted ratio $ratio]
+        set verdict [expr {$ratio >= $low && $ratio <= $high ? "inside" : "outside"}]
+        if {$verdict eq "outside"} {
+            lappend outside $net
+        }
+        dict set nets $net [dict create estimate $estimate extracted $extracted ratio $ratio verdict $verdict]
         set distance [expr {abs(log($ratio))}]
         if {$worst eq "" || $distance > [lindex $worst 2]} {
             set worst [list $net $ratio $distance]
@@ -979,7 +989,8 @@ proc hacora::wiring::compare {estimates netlist_path {substrate vss}} {
     if {$worst eq ""} {
         error "no estimated net to compare"
     }
-    return [dict create nets $nets worst [dict create net [lindex $worst 0] ratio [lindex $worst 1]]]
+    return [dict create nets $nets outside $outside bound $bound \
+        worst [dict create net [lindex $worst 0] ratio [lindex $worst 1]]]
 }
 
 # LEAVES

@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -28,6 +29,7 @@ STACK = (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3
 
 INPUTS = ("inp", "inn")
 RAILS = ("vss", "vdd")
+ROWS_SCRIPT = Path(__file__).resolve().parent / "input_rows.tcl"
 
 # SYMMETRY
 TOTAL_BOUND_FF = 0.02
@@ -235,7 +237,7 @@ def ring_gaps(substrate_tap, dbu):
 def check_dummies(strips, gates, nwell, nets, names, dbu):
     import klayout.db as db
 
-    rows = 0
+    rows = {rail: 0 for rail in RAILS}
     failed = 0
     lines = []
     for strip in strips.each():
@@ -247,10 +249,10 @@ def check_dummies(strips, gates, nwell, nets, names, dbu):
             devices.append((point, names.get(net, set())))
         if not any(found & set(INPUTS) for _, found in devices):
             continue
-        rows += 1
 
         box = strip.bbox()
         rail = "vdd" if strip_region.interacting(nwell).count() else "vss"
+        rows[rail] += 1
         along = 0 if box.width() >= box.height() else 1
         ends = ("left", "right") if along == 0 else ("bottom", "top")
         devices.sort(key=lambda device: (device[0].x, device[0].y) if along == 0 else (device[0].y, device[0].x))
@@ -275,13 +277,50 @@ def check_dummies(strips, gates, nwell, nets, names, dbu):
             lines.append(f"  {where}: no dummy at the {end} end, "
                          f"the end gate at {position} is on {describe(found)}")
 
+    total = sum(rows.values())
     if failed:
         verb = "lacks" if failed == 1 else "lack"
-        return False, [f"dummies: FAIL, {failed} of {count(rows, 'input row')} {verb} an end dummy"] + lines
-    return True, [f"dummies: {rows} input rows, each with both end dummies"]
+        return False, [f"dummies: FAIL, {failed} of {count(total, 'input row')} {verb} an end dummy"] + lines, rows
+    return True, [f"dummies: {total} input rows, each with both end dummies"], rows
 
 
-def check_gds(path, cell_name):
+# INPUT ROWS
+# The rows are read by hacora::read_design under tclsh, so that a design the
+# plan or the netlist would refuse is refused here too.
+def read_input_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no design file at {path}")
+    try:
+        result = subprocess.run(["tclsh", str(ROWS_SCRIPT), str(path)], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CheckError("no tclsh to read the rows of the design file") from None
+    if result.returncode != 0:
+        message = result.stderr.strip() or f"{ROWS_SCRIPT.name} exited with {result.returncode}"
+        raise CheckError(f"cannot read the rows of {path}: {message}")
+    rows = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\S+) (vss|vdd)", line)
+        if not match or match.group(1) in rows:
+            raise CheckError(f"{path}: unparsed row line from {ROWS_SCRIPT.name}: '{line}'")
+        rows[match.group(1)] = match.group(2)
+    if not rows:
+        raise CheckError(f"{path}: no row has a finger with its gate on inp or inn")
+    return rows
+
+
+def check_row_count(found, design_rows, design):
+    expected = {rail: [row for row, on in design_rows.items() if on == rail] for rail in RAILS}
+    in_gds = ", ".join(f"{found[rail]} on {rail}" for rail in RAILS)
+    total = sum(found.values())
+    if all(found[rail] == len(expected[rail]) for rail in RAILS):
+        return True, [f"input rows: {total} in the GDS ({in_gds}), as in {design}"]
+    in_design = ", ".join(f"{' '.join(expected[rail]) or 'none'} on {rail}" for rail in RAILS)
+    return False, [f"input rows: FAIL, {total} in the GDS ({in_gds}), {len(design_rows)} in {design} ({in_design})"]
+
+
+def check_gds(path, cell_name, design):
+    design_rows = read_input_rows(design)
     layout, cell = read_gds(path, cell_name)
     dbu = layout.dbu
     labels = top_labels(layout, cell)
@@ -303,9 +342,10 @@ def check_gds(path, cell_name):
     input_nets = {net for net, found in names.items() if found & set(INPUTS)}
     if not any(nets.at("poly", inner_point(gate)) in input_nets for gate in gates.each()):
         raise CheckError("no device has its gate on inp or inn")
-    dummies_ok, lines = check_dummies(diffusion, gates, nwell, nets, names, dbu)
-    print("\n".join(lines))
-    return ring_ok and dummies_ok
+    dummies_ok, dummy_lines, found = check_dummies(diffusion, gates, nwell, nets, names, dbu)
+    rows_ok, lines = check_row_count(found, design_rows, design)
+    print("\n".join(lines + dummy_lines))
+    return ring_ok and rows_ok and dummies_ok
 
 
 # MIRROR MAP
@@ -484,8 +524,56 @@ def junction_ff(card, side, area, perimeter, width):
     return 1e15 * (area_coefficient * area + side_coefficient * sidewall + gate_coefficient * width)
 
 
-def check_symmetry(netlist, design):
+# ITEMS
+# One item per line that the check judges, named as the line begins.
+def coupling_pairs(mirror):
+    seen = set()
+    for first in FIRST_STAGE:
+        for output in OUTPUTS:
+            this, other = (first, output), (mirror[first], mirror[output])
+            if frozenset((this, other)) in seen:
+                continue
+            seen.add(frozenset((this, other)))
+            yield this, other
+
+
+def total_item(left, right):
+    return f"total {left}/{right}"
+
+
+def coupling_item(this, other):
+    return f"coupling {'-'.join(this)}/{'-'.join(other)}"
+
+
+def judged_items(pairs, mirror, only, without):
+    items = [total_item(left, right) for left, right in pairs]
+    items += [coupling_item(this, other) for this, other in coupling_pairs(mirror)]
+    unknown = [name for name in only + without if name not in items]
+    if unknown:
+        raise CheckError(f"unknown item {', '.join(repr(name) for name in unknown)}, "
+                         f"the items are {', '.join(repr(name) for name in items)}")
+    judged = [name for name in items if name in only] if only else [name for name in items if name not in without]
+    if not judged:
+        raise CheckError("no item left to judge")
+    return items, judged
+
+
+def verdict(difference, bound, judged):
+    if not judged:
+        return "not judged"
+    return "pass" if difference <= bound else "FAIL"
+
+
+def largest(worst, bound):
+    difference, name = worst
+    if name is None:
+        return f"none judged, bound {bound} fF"
+    return f"{difference:.4f} fF ({name}), bound {bound} fF"
+
+
+def check_symmetry(netlist, design, only=(), without=()):
     pairs, mirror = read_mirror(design)
+    items, judged = judged_items(pairs, mirror, list(only), list(without))
     devices, capacitors, nodes, scale = read_netlist(netlist)
     absent = [net for net in mirror if net not in nodes]
     if absent:
@@ -525,59 +613,65 @@ def check_symmetry(netlist, design):
         shown = ", ".join(f"cj {cj:.6g} F/m2 cjsw {cjsw:.6g} F/m cjswg {cjswg:.6g} F/m" for cj, cjsw, cjswg in values)
         print(f"junction {MODELS[model]}: {shown} ({path})")
 
+    # judged items
     ok = True
     worst_total = (-1.0, None)
     for left, right in pairs:
+        name = total_item(left, right)
         totals = [wiring[net] + junction[net] for net in (left, right)]
         difference = abs(totals[0] - totals[1])
-        verdict = "pass" if difference <= TOTAL_BOUND_FF else "FAIL"
-        ok &= verdict == "pass"
-        print(f"total {left} {totals[0]:.4f} fF (wiring {wiring[left]:.4f}, junction {junction[left]:.4f}), "
+        result = verdict(difference, TOTAL_BOUND_FF, name in judged)
+        ok &= result != "FAIL"
+        print(f"{name}: {left} {totals[0]:.4f} fF (wiring {wiring[left]:.4f}, junction {junction[left]:.4f}), "
               f"{right} {totals[1]:.4f} fF (wiring {wiring[right]:.4f}, junction {junction[right]:.4f}), "
-              f"difference {difference:.4f} fF {verdict}")
-        if difference > worst_total[0]:
+              f"difference {difference:.4f} fF {result}")
+        if name in judged and difference > worst_total[0]:
             worst_total = (difference, f"{left}/{right}")
 
     worst_coupling = (-1.0, None)
-    seen = set()
-    for first in FIRST_STAGE:
-        for output in OUTPUTS:
-            this, other = (first, output), (mirror[first], mirror[output])
-            if frozenset((this, other)) in seen:
-                continue
-            seen.add(frozenset((this, other)))
-            values = [coupling.get(frozenset(pair), 0.0) for pair in (this, other)]
-            difference = abs(values[0] - values[1])
-            verdict = "pass" if difference <= COUPLING_BOUND_FF else "FAIL"
-            ok &= verdict == "pass"
-            print(f"coupling {'-'.join(this)} {values[0]:.4f} fF, {'-'.join(other)} {values[1]:.4f} fF, "
-                  f"difference {difference:.4f} fF {verdict}")
-            if difference > worst_coupling[0]:
-                worst_coupling = (difference, f"{'-'.join(this)}/{'-'.join(other)}")
+    for this, other in coupling_pairs(mirror):
+        name = coupling_item(this, other)
+        values = [coupling.get(frozenset(pair), 0.0) for pair in (this, other)]
+        difference = abs(values[0] - values[1])
+        result = verdict(difference, COUPLING_BOUND_FF, name in judged)
+        ok &= result != "FAIL"
+        print(f"{name}: {'-'.join(this)} {values[0]:.4f} fF, {'-'.join(other)} {values[1]:.4f} fF, "
+              f"difference {difference:.4f} fF {result}")
+        if name in judged and difference > worst_coupling[0]:
+            worst_coupling = (difference, f"{'-'.join(this)}/{'-'.join(other)}")
 
-    print(f"largest total difference: {worst_total[0]:.4f} fF ({worst_total[1]}), bound {TOTAL_BOUND_FF} fF")
-    print(f"largest coupling difference: {worst_coupling[0]:.4f} fF ({worst_coupling[1]}), "
-          f"bound {COUPLING_BOUND_FF} fF")
-    print(f"symmetry: {'pass' if ok else 'FAIL'}")
+    print(f"largest total difference: {largest(worst_total, TOTAL_BOUND_FF)}")
+    print(f"largest coupling difference: {largest(worst_coupling, COUPLING_BOUND_FF)}")
+    summary = "pass" if ok else "FAIL"
+    if len(judged) < len(items):
+        skipped = [name for name in items if name not in judged]
+        summary += f", {len(judged)} of {len(items)} items judged (not judged: {', '.join(skipped)})"
+    print(f"symmetry: {summary}")
     return ok
 
 
 def main():
     parser = argparse.ArgumentParser(description="Layout checks of a comparator cell.")
     commands = parser.add_subparsers(dest="command", required=True)
-    gds = commands.add_parser("gds", help="guard ring and end dummies in the GDS")
+    gds = commands.add_parser("gds", help="guard ring, input rows and end dummies in the GDS")
     gds.add_argument("path")
     gds.add_argument("--cell", required=True)
+    gds.add_argument("--design", required=True, help="design file whose input rows the GDS must hold")
     symmetry = commands.add_parser("symmetry", help="capacitance balance of mirror nets in an extracted netlist")
     symmetry.add_argument("path")
     symmetry.add_argument("--design", required=True)
+    selection = symmetry.add_mutually_exclusive_group()
+    selection.add_argument("--only", action="append", default=[], metavar="ITEM",
+                           help="judge this item only (repeatable), named as its line begins, e.g. 'total outn/outp'")
+    selection.add_argument("--without", action="append", default=[], metavar="ITEM",
+                           help="judge every item but this one (repeatable)")
     arguments = parser.parse_args()
 
     try:
         if arguments.command == "gds":
-            ok = check_gds(arguments.path, arguments.cell)
+            ok = check_gds(arguments.path, arguments.cell, arguments.design)
         else:
-            ok = check_symmetry(arguments.path, arguments.design)
+            ok = check_symmetry(arguments.path, arguments.design, arguments.only, arguments.without)
     except CheckError as error:
         print(f"check_layout: error: {error}", file=sys.stderr)
         return 2

@@ -26,5 +26,11 @@ for tool in magic netgen ngspice klayout signoff tclsh python3 patch; do
     fi
 done
 python3 -c 'import tomllib' 2>/dev/null || { echo "deps: python3 has no tomllib (3.11 or newer needed)" >&2; status=1; }
-[ -r "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ] || { echo "deps: no sky130A under ${PDK_ROOT:-/opt/pdk}" >&2; status=1; }
+if [ -z "${PDK_ROOT:-}" ]; then
+    echo "deps: PDK_ROOT is not set (the Makefile sets it, /opt/pdk by default)" >&2
+    status=1
+elif [ ! -r "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+    echo "deps: no sky130A under $PDK_ROOT" >&2
+    status=1
+fi
 exit $status

@@ -1,5 +1,3 @@
-# Shared by the bench case scripts, which set root, deck and failures.
-
 report() {
     if [ -z "$2" ]; then
         echo "pass $1"
@@ -64,17 +62,28 @@ run_case() {
 
 # PARSER SELF-TEST
 # check_parser PARSER COMPARE...: PARSER must accept parser_good.txt, whose figures COMPARE
-# (given them as its last argument) must pass, and refuse every other parser_*.txt.
+# (given them as its last argument) must pass, and refuse every other parser_*.txt with the
+# message of its "* says" line as the last line it prints. The parser reads the case without
+# its leading "*" lines, so that a comment holding "error" or "failed" cannot stand in for an
+# error of the log.
 check_parser() {
-    local parser=$1 log name why
+    local parser=$1 case name log says why
     shift
-    for log in "$cases"/parser_*.txt; do
-        name=$(basename "$log" .txt)
+    mkdir -p "$work/parser"
+    for case in "$cases"/parser_*.txt; do
+        name=$(basename "$case" .txt)
+        log=$work/parser/$name.log
+        awk 'body || !/^\*/ { body = 1; print }' "$case" > "$log"
+        says=$(sed -n '/^\*/!q; s/^\* says //p' "$case")
         if [ "$name" = parser_good ]; then
             why=$($parser "$log") && why=$("$@" "$why")
             report "$name" "$why"
+        elif [ -z "$says" ]; then
+            report "$name" "no says line"
         elif why=$($parser "$log"); then
             report "$name" "a bad log was accepted"
+        elif [ "$(tail -n 1 <<< "$why")" != "$says" ]; then
+            report "$name" "refused with '$(tail -n 1 <<< "$why")' where '$says' was expected"
         else
             report "$name" ""
         fi

@@ -3,7 +3,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 netlist=${1:-$root/build/netlist/double_tail.spice}
 deck=$root/benches/decision.sp
-kit=${PDK_ROOT:-}/sky130A/libs.tech/combined
+kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 models=$kit/continuous/models_fet.spice
 work=$root/build/tests/clock_energy
 vdd=1.2

@@ -34,7 +34,7 @@ kick_figures() {
 }
 
 # COMPARISON
-# peak_mv within 2% of the hand figure, and on the stated side of the limit.
+# peak_mv within 2% of the case's figure, and on the stated side of the limit.
 compare() {
     local expected=$1 got want side
     got=$(sed -n 's/^peak_mv //p' <<< "$2")

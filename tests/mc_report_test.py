@@ -10,13 +10,13 @@ cases = root / "tests" / "cases" / "mc"
 work = root / "build" / "tests" / "mc"
 where = "tt_cload_10f_fclk_250meg_vicm_0.7"
 
-# HAND CALCULATION
+# WORKED FIGURES
 # outside_3sigma.txt has 14 samples at 3.5 mV, 14 at 1.5 mV, one at 7.4 mV and one at -2.4 mV.
 # The mean is 2.5 mV and the squared deviations sum to 28*1 + 2*4.9^2 = 76.02 mV^2, so
 # sigma = sqrt(76.02/29) = 1.619067 mV. The chi-square table gives 16.047 and 45.722 at 2.5% and
 # 97.5% with 29 degrees of freedom, so the 95% interval is 1.619067*sqrt(29/45.722) = 1.28944
 # to 1.619067*sqrt(29/16.047) = 2.17654 mV. The two odd samples lie 4.9/1.619067 = 3.03 sigma out.
-HAND = {"sigma_mv": 1.619067, "sigma_low_mv": 1.28944, "sigma_high_mv": 2.17654}
+WORKED = {"sigma_mv": 1.619067, "sigma_low_mv": 1.28944, "sigma_high_mv": 2.17654}
 
 
 def read_case(path):
@@ -48,11 +48,12 @@ def build(name):
         samples[number] = samples.get(number, []) + lines
     folder = work / name
     shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     runs = folder / "runs"
     condition = (setting(header, "where") or [where])[-1]
     if condition == "none":
         return header, runs, folder
-    runs.mkdir(parents=True)
+    runs.mkdir()
     for number, lines in sorted(samples.items()):
         if any(words[0] == "drop" for words in lines):
             continue
@@ -73,19 +74,28 @@ def build(name):
     return header, runs, folder
 
 
+# A refused case names in its "says" line the reader's whole message. The reader runs in the
+# case's folder, so that the paths in its messages do not depend on where the tree lies.
 def check(name):
     header, runs, folder = build(name)
     asked = int((setting(header, "asked") or ["0"])[0])
-    result = subprocess.run([sys.executable, str(reader), "--runs", str(runs), "--samples", str(asked),
-                             "--command", "make mc", "--out", str(folder / "report" / "double_tail")],
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(reader), "--runs", runs.name, "--samples", str(asked),
+                             "--command", "make mc", "--out", str(Path("report") / "double_tail")],
+                            capture_output=True, text=True, cwd=folder)
     expected = setting(header, "expect")
+    says = setting(header, "says")
     if expected[-1] == "fail":
+        if len(says) != 1:
+            return f"{len(says)} says lines where one was expected"
         if result.returncode == 0:
             return "a bad run was accepted"
         if (folder / "report" / "double_tail.md").exists():
             return "a report was written"
+        if result.stderr.strip() != says[0]:
+            return f"refused with '{result.stderr.strip()}' where '{says[0]}' was expected"
         return ""
+    if says:
+        return "a says line in a case that must pass"
     if result.returncode != 0:
         return f"reader failed: {result.stderr.strip()}"
     printed = dict(line.split(" = ", 1) for line in result.stdout.splitlines())
@@ -100,9 +110,9 @@ def check(name):
         elif abs(float(got) - float(want)) > 1e-6:
             return f"{key} = {got}, expected {want}"
     if name == "outside_3sigma":
-        for key, want in HAND.items():
+        for key, want in WORKED.items():
             if abs(float(printed[key]) - want) > 1e-4 * want:
-                return f"{key} = {printed[key]}, by hand {want}"
+                return f"{key} = {printed[key]}, worked out as {want}"
         report = (folder / "report" / "double_tail.md").read_text()
         if "| 5 | 7.4000 | +3.03 |" not in report or "| 23 | -2.4000 | -3.03 |" not in report:
             return "the report does not list samples 5 and 23 outside 3 sigma"

@@ -1,6 +1,4 @@
 #!/bin/bash
-# Runs the noise bench a second time on the inputs of sign-off's tt run and
-# expects the same sigma_mv, digit for digit.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 runs=$root/build/signoff/double_tail/spec/noise
@@ -37,6 +35,7 @@ first=$(grep -c '^sigma_mv = ' "$folder/command.log")
 first=$(grep '^sigma_mv = ' "$folder/command.log")
 
 # SECOND RUN
+# The same inputs as sign-off's tt run must give sigma_mv digit for digit.
 rm -rf "$work"
 mkdir -p "$work"
 SIGNOFF_DIR=$work SIGNOFF_HEADER=$folder/header.spice SIGNOFF_NETLIST=$folder/cells.spice \

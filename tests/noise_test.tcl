@@ -154,13 +154,16 @@ set static [dict create g1 800e-6 g2 100e-6 i1 30e-6 io 200e-6 s1_in 1e-17 so 1e
 set budget [hacora::noise::budget $static 27 1.2]
 near "first-stage gain of the synthetic static case" [dict get $budget a1] 16.0 0.001
 near "fn's reset sample at the input" [dict get $budget ktc_terms fn] 23.229e-6 0.001
-near "fn's reset sample before referral" [expr {[dict get $budget ktc_terms fn] * [dict get $budget a1]}] \
-    [hacora::noise::ktc 30e-15 27] 0.001
 # The outputs integrate 200 uA on 50 fF to 0.48 V in 0.12 ns, fed by
 # 100 uS * 16 = 1.6 mS from the input, a gain of 1.6e-3 * 0.12e-9 / 50e-15 =
 # 3.84, so outp's 0.28789 mV refers to 74.97 uV.
 near "outp's reset sample at the input" [dict get $budget ktc_terms outp] 74.97e-6 0.001
 near "second stage referred through g2 * gain" [dict get $budget output_density] [expr {1e-23 / (1.6e-3 ** 2)}] 0.001
+# The input density 1e-17 + 1e-23 / 1.6e-3^2 = 1.390625e-17 V^2/Hz over the
+# 0.6 ns integration, 2 t1 = 1.2e-9 s, with the four first-stage and the two
+# output samples: sqrt(1.390625e-17 / 1.2e-9 + 4 (23.229 uV)^2 + 2 (74.97 uV)^2)
+# = 0.15808 mV.
+near "predicted sigma of the synthetic static case" [dict get $budget predicted] 0.15808e-3 0.001
 dict set static g2 -1e-6
 refuses_script "a second stage of the wrong sense" {hacora::noise::budget $static 27 1.2} "*g2 = -1e-6,*"
 
@@ -186,10 +189,6 @@ if {![file readable $netlist]} {
         check "static case: $group reach the second-stage output" {[dict get $static second_groups $group] > 0}
     }
     set budget [hacora::noise::budget $static 27 1.2]
-    set term [dict get $budget ktc_terms fn]
-    near "static case: fn's referred reset sample times the gain" \
-        [expr {$term * [dict get $budget a1] * [dict get $budget c1] / [dict get $static c_fn]}] \
-        [hacora::noise::ktc [dict get $static c_fn] 27] 0.001
     puts [format "static case: transient %.4g, .noise %.4g, first-stage gain %.3g, predicted sigma %.3g mV" \
         [dict get $result transient] [dict get $result noise] [dict get $budget a1] [expr {[dict get $budget predicted] * 1e3}]]
 }

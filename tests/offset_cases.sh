@@ -4,7 +4,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/offset.sp
 cases=$root/tests/cases/offset
 netlist=$root/build/netlist/double_tail.spice
-library=${PDK_ROOT:-}/sky130A/libs.tech/combined/sky130.lib.spice
+library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 work=$root/build/tests/offset
 failures=0
 
@@ -18,16 +18,36 @@ offset_figures() {
     figures "$1" "" vos_mv hysteresis_mv bracket_uv
 }
 
-# A failed search prints no figure, reports an ngspice error and exits non-zero.
+# A failed search prints no figure, reports an ngspice error and exits non-zero. Each of the
+# case's "* says" messages must be in the log no later than its first error line, so that an
+# unrelated error, printed before the message or instead of it, fails the case.
 refused() {
-    local log=$1 status=$2
+    local log=$1 status=$2 says=$3 first error text at
     if [ "$status" -eq 0 ]; then
         echo "ngspice exited 0"
-    elif grep -q '^vos_mv = \|^hysteresis_mv = ' "$log"; then
-        echo "a figure was printed: $(grep '^vos_mv = \|^hysteresis_mv = ' "$log" | head -n 1)"
-    elif ! grep -qi '^error' "$log"; then
-        echo "no ngspice error in the log"
+        return
     fi
+    if grep -q '^vos_mv = \|^hysteresis_mv = ' "$log"; then
+        echo "a figure was printed: $(grep '^vos_mv = \|^hysteresis_mv = ' "$log" | head -n 1)"
+        return
+    fi
+    if ! grep -qi '^error' "$log"; then
+        echo "no ngspice error in the log"
+        return
+    fi
+    first=$(grep -n -i -m 1 'error\|failed\|aborted\|too small' "$log" | cut -d: -f1)
+    error=$(sed -n "${first}p" "$log")
+    while IFS= read -r text; do
+        at=$(grep -n -F -m 1 -- "$text" "$log" | cut -d: -f1)
+        if [ -z "$at" ]; then
+            echo "'$text' is not in the log, whose first error line is '$error'"
+            return
+        fi
+        if [ "$at" -gt "$first" ]; then
+            echo "'$text' comes after the error line '$error'"
+            return
+        fi
+    done <<< "$says"
 }
 
 # COMPARISON
@@ -61,8 +81,15 @@ for cell in "$cases"/*.spice; do
     folder=$work/$name
     expected=$(sed -n 's/^\* expect //p' "$cell")
     within=$(sed -n 's/^\* within //p' "$cell")
+    says=$(sed -n 's/^\* says //p' "$cell")
     if [ -z "$expected" ] || { [ "$expected" != fail ] && [ -z "$within" ]; }; then
         report "$name" "no expect or within line"
+        continue
+    elif [ "$expected" = fail ] && [ -z "$says" ]; then
+        report "$name" "no says line"
+        continue
+    elif [ "$expected" != fail ] && [ -n "$says" ]; then
+        report "$name" "a says line in a case that must pass"
         continue
     fi
 
@@ -80,7 +107,7 @@ for cell in "$cases"/*.spice; do
     run_case "$cell" "$folder" "$preamble"
     status=$?
     if [ "$expected" = fail ]; then
-        report "$name" "$(refused "$folder/run.log" $status)"
+        report "$name" "$(refused "$folder/run.log" $status "$says")"
         continue
     fi
     if [ $status -ne 0 ]; then

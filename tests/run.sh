@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# A test named in tests/misses is a listed miss: it runs and is printed but
-# does not fail, and it fails once it passes.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -9,11 +7,13 @@ out=build/test
 rm -rf "$out"
 mkdir -p "$out"
 python_exe=${PYTHON_EXE:-/opt/eda/bin/python3}
-magic_run=(magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
 
 passed=0
 failed=0
 missed=0
+
+# A test named in tests/misses runs and is printed but does not fail while it
+# fails, and fails once it passes.
 listed() {
     grep -Eq "^$1[[:space:]]" tests/misses
 }
@@ -38,17 +38,16 @@ run() {
     fi
 }
 
-# leaves, with two planted defects that must be found
-leaves() {
-    HACORA_ROOT=$root "${magic_run[@]}" tests/leaf_drc.tcl </dev/null && grep -q '^leaves checked: [1-9]' "$out/leaves.log"
-}
+# leaf pins and pitch, and four defective leaves that must each be refused
 leaves_defects() {
     local log
-    log=$(HACORA_LEAVES=$root/tests/cases/leaves HACORA_ROOT=$root "${magic_run[@]}" tests/leaf_drc.tcl </dev/null 2>&1)
-    echo "$log" | grep -E '^(pass|FAIL)|^leaves checked'
-    echo "$log" | grep -q '^FAIL tail_n_no_gate_pin: no pin g' &&
-        echo "$log" | grep -q '^FAIL tail_n_poly_spacing: .*(poly.4)' &&
-        echo "$log" | grep -q '^leaves checked: 2, failed: 2'
+    log=$(tclsh tests/leaf_pins.tcl tests/cases/leaves 2>&1)
+    echo "$log"
+    grep -q '^FAIL tail_n_no_gate_pin: no pin g$' <<< "$log" &&
+        grep -q '^FAIL finger_off_pitch: contact centres 0.640 um apart, pitch is 0.63$' <<< "$log" &&
+        grep -q "^FAIL garbled_label: unparsed label line" <<< "$log" &&
+        grep -q '^FAIL other_scale: not at magscale 1 2$' <<< "$log" &&
+        grep -q '^leaves checked: 4, failed: 4$' <<< "$log"
 }
 
 # sign-off: OPEN (every failure pending) or PASS
@@ -67,7 +66,8 @@ run wiring tclsh tests/wiring_test.tcl
 run layout_check "$python_exe" tests/layout_check_test.py
 run spec tclsh tests/spec_test.tcl
 run tables tclsh tests/tables_test.tcl
-run leaves leaves
+run ngspice tclsh tests/ngspice_test.tcl
+run leaves tclsh tests/leaf_pins.tcl
 run leaves_defects leaves_defects
 run bench_cases bash tests/bench_cases.sh
 run kickback_cases bash tests/kickback_cases.sh
@@ -88,7 +88,9 @@ run noise_repeat bash tests/noise_repeat.sh
 for cell in "${cells[@]}"; do
     run "wiring_$cell" tclsh tests/wiring_cell.tcl "$cell"
     run "layout_symmetry_$cell" "$python_exe" scripts/check_layout.py symmetry \
-        "build/signoff/$cell/netlists/$cell.spice" --design "designs/$cell.tcl"
+        "build/signoff/$cell/netlists/$cell.spice" --design "designs/$cell.tcl" --without "total outn/outp"
+    run "layout_symmetry_${cell}_outputs" "$python_exe" scripts/check_layout.py symmetry \
+        "build/signoff/$cell/netlists/$cell.spice" --design "designs/$cell.tcl" --only "total outn/outp"
 done
 
 echo "listed misses: $missed"

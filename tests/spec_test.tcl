@@ -61,4 +61,13 @@ close $channel
 refuses missing_row [file join $folder missing_row.json] "*missing_row.json has no row 'kickback'"
 refuses undefined_corner [variant undefined_corner {"name": "tt",} {"name": "typical",}] "*names corner 'tt', which the specification does not define"
 
+# PDK_ROOT
+set pdk $env(PDK_ROOT)
+unset env(PDK_ROOT)
+refuses_script "PDK_ROOT unset" {hacora::model_library} "*PDK_ROOT is not set*"
+set env(PDK_ROOT) ""
+refuses_script "PDK_ROOT empty" {hacora::wiring::read_tech} "*PDK_ROOT is not set*"
+set env(PDK_ROOT) $pdk
+check "model library under PDK_ROOT" {[hacora::model_library] eq [file join $pdk sky130A libs.tech combined sky130.lib.spice]}
+
 finish

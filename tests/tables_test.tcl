@@ -67,8 +67,8 @@ proc direct {corner device w l vgs vds vsb} {
 }
 
 # POINTS BETWEEN GRID NODES
-# Tolerances: id 1% and gm 2% from the issue; the others are set to catch a
-# factor of 2, a swapped terminal or a wrong sign.
+# The bounds of the columns after id and gm are set to catch a factor of 2, a
+# swapped terminal or a wrong sign.
 foreach {corner device w l vgs vds vsb} {
     tt nfet_01v8_lvt 2 0.35 0.555 0.5 0.15
     ss pfet_01v8_lvt 1 0.5 0.735 0.75 0.25
@@ -105,6 +105,22 @@ set a_vt [dict get $pelgrom a_vt_mv_um]
 puts [format "nfet w 2 l 0.35: A_vt %.3f mV um, A_beta %.3f %% um" $a_vt [dict get $pelgrom a_beta_pct_um]]
 near "4 by 0.35 um nfet pair against the exploratory 6.8 mV" [expr {$a_vt / sqrt(4 * 0.35)}] 6.8 0.20
 near "A_vt against the kit's sqrt 2 times 5.456 mV um" $a_vt [expr {sqrt(2) * 5.456}] 0.15
+
+# CROSSING
+# A curve at 10 mV steps: 1 nA, 10 nA, 100 nA. 100 nA is reached at the third
+# point, where the slope is ln 10 per step.
+set curve {1e-9 1e-8 1e-7}
+lassign [hacora::tables::crossing $curve 1e-7 0.01] vgs slope
+check "crossing at the last point: vgs [format %.6f $vgs]" {abs($vgs - 0.02) < 1e-12}
+check "crossing slope [format %.4f $slope] per V" {abs($slope - log(10) / 0.01) < 1e-9}
+refuses_script "current just past the last point" {hacora::tables::crossing $curve 1.001e-7 0.01} \
+    "hacora: drain current never reaches 1.001e-7 A in the sweep"
+lassign [hacora::tables::crossing $curve 1.001e-9 0.01] vgs
+check "current just past the first point: vgs [format %.3g $vgs]" {$vgs > 0 && $vgs < 1e-5}
+refuses_script "current at the first point" {hacora::tables::crossing $curve 1e-9 0.01} \
+    "hacora: drain current reaches 1e-9 A at the first sweep point"
+refuses_script "a zero current before the crossing" {hacora::tables::crossing {1e-9 0 2e-7} 1e-7 0.01} \
+    "hacora: drain current is 0 A at sweep point 1, where the log interpolation needs it positive"
 
 # GRID NODES AND EDGES
 set node [hacora::tables::at $table 0.6 0.6 0]

@@ -154,9 +154,9 @@ refuses_script "missing leaf" {hacora::wiring::read_leaf [file join $cases nokit
 
 # COMPARISON
 # The netlist holds a 3.5 fF, b 2.0 fF and the substrate 2.5 fF.
-foreach {name a_total b_total worst} {
-    "a high" 4.2 1.7 a
-    "b high" 3.0 2.4 b
+foreach {name a_total b_total worst outside} {
+    "a high" 4.2 1.7 a {a vss}
+    "b high" 3.0 2.4 b {b}
 } {
     set estimates [dict create \
         a [dict create total $a_total ground [expr {$a_total - 1.5}] couplings {b 1.5}] \
@@ -168,7 +168,9 @@ foreach {name a_total b_total worst} {
     near "$name: substrate takes every ground" [dict get $compared nets vss estimate] [expr {$a_total + $b_total - 3.0}] 1e-9
     check "$name: worst is $worst" {[dict get $compared worst net] eq $worst}
     near "$name: worst ratio" [dict get $compared worst ratio] 1.2 1e-9
+    check "$name: outside the bound $outside ([dict get $compared outside])" {[dict get $compared outside] eq $outside}
 }
+
 set compared [hacora::wiring::compare [dict remove $estimates vss] [file join $cases compare_magic.spice] VSUBS]
 near "Magic's own netlist" [dict get $compared nets a extracted] 3.5 1e-9
 refuses_script "unread netlist line" {hacora::wiring::compare $estimates [file join $cases compare_unread.spice]} \
@@ -180,11 +182,43 @@ refuses_script "net absent from the netlist" {
 } "*net c is not in the netlist*"
 refuses_script "missing netlist" {hacora::wiring::compare $estimates [file join $cases nokit.spice]} "*not found*"
 
+# BOUND
+# Every net of the netlist has 1 fF, so each estimate below is its ratio.
+# The substrate's estimate takes the four grounds, 4 fF against 4 fF.
+set ratios {a 0.849 b 1.151 c 0.85 d 1.15}
+foreach {name order} {
+    "low first" {a b c d}
+    "high first" {b a d c}
+} {
+    set bounded {}
+    foreach net $order {
+        set ratio [dict get $ratios $net]
+        dict set bounded $net [dict create total $ratio ground $ratio couplings {}]
+    }
+    dict set bounded vss [dict create total 0.0 ground 0.0 couplings {}]
+    set compared [hacora::wiring::compare $bounded [file join $cases compare_bound.spice]]
+    foreach {net verdict} {a outside b outside c inside d inside vss inside} {
+        set figures [dict get $compared nets $net]
+        check [format "%s: %s at %.3f is %s" $name $net [dict get $figures ratio] $verdict] \
+            {[dict get $figures verdict] eq $verdict}
+    }
+    check "$name: outside is a and b ([dict get $compared outside])" {[lsort [dict get $compared outside]] eq {a b}}
+    check "$name: worst is a, 0.849 being further from 1 than 1.151" {[dict get $compared worst net] eq "a"}
+}
+check "bound reported" {[dict get $compared bound] eq {0.85 1.15}}
+set kept $hacora::wiring::bound
+foreach garbled {{0.85} {0.85 high} {1.15 0.85}} {
+    set hacora::wiring::bound $garbled
+    refuses_script "garbled bound '$garbled'" {hacora::wiring::compare $bounded [file join $cases compare_bound.spice]} \
+        "*garbled bound*"
+}
+set hacora::wiring::bound $kept
+
 # MAGIC
 # Each structure is painted, written to GDS, read back and extracted with the
 # commands of sign-off; every net's total must agree within 1%.
 source [file join $cases structures.tcl]
-set magic [list magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+set magic [list magic -dnull -noconsole -rcfile [file join [hacora::pdk_root] sky130A libs.tech magic sky130A.magicrc]]
 set env(HACORA_WIRING_CASES) $cases
 cd $work
 foreach script {paint extract} {

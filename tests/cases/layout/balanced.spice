@@ -1,5 +1,5 @@
-* Hand-written symmetry case: every mirror net has its twin's devices and wiring.
-* By hand fn = 8.2 + 0.45 + 0.63 fF wiring plus the drain of X0, 0.7068 fF, so 9.9868 fF.
+* Symmetry case: every mirror net has its twin's devices and wiring.
+* fn = 8.2 + 0.45 + 0.63 fF wiring plus the drain of X0, 0.7068 fF, so 9.9868 fF.
 .subckt double_tail clk inp inn outp outn vdd vss
 X0 fn inp tn vss sky130_fd_pr__nfet_01v8_lvt ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.35
 X1 fp inn tn vss sky130_fd_pr__nfet_01v8_lvt ad=0.28 pd=2.28 as=0.28 ps=2.28 w=2 l=0.35

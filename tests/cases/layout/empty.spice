@@ -1,1 +1,1 @@
-* Hand-written symmetry case: a netlist with no element.
+* Symmetry case: a netlist with no element.

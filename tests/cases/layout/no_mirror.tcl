@@ -1,3 +1,3 @@
-# Hand-written design case: no mirror map.
+# Design case: no mirror map (and no rows).
 set cell double_tail
 set ports {clk inp inn outp outn vdd vss}

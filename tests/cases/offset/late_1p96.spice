@@ -1,4 +1,5 @@
 * expect fail
+* says offset: the large positive cycle gave
 * decides 1.96 ns after each rising clock edge, 10 ps after the read
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -1,2 +1,3 @@
 * expect fail
+* says Error: unknown subckt: xdut.xcell clk inp inn outp outn vdd 0 double_tail
 * no double_tail subcircuit at all

@@ -1,4 +1,5 @@
 * expect fail
+* says offset: the large positive cycle gave 0 V
 * both outputs rise together to vdd/2 and never part
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -1,4 +1,5 @@
 * expect fail
+* says offset: no switching point inside the first bracket
 * switches at vid = 31 mV, just outside the first bracket
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -1,4 +1,6 @@
 * expect fail
+* says offset: search 0 undecided over more than 40 uV
+* says offset: search 1 undecided over more than 40 uV
 * within 10 mV of the input the outputs part by 0.9 mV only, short of the 1 mV that a test needs
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -1,4 +1,5 @@
 * expect fail
+* says offset: the large positive cycle gave 0.588 V
 * the winning output rises to 0.49 vdd only, which the large cycles must pass
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -1,4 +1,6 @@
 * expect fail
+* says offset: search 0 undecided over more than 40 uV
+* says offset: search 1 undecided over more than 40 uV
 * undecided within 35 uV of 3.75 mV, so the undecided tests would span 50 uV
 .subckt double_tail clk inp inn outp outn vdd vss
 ecopy copy vss clk vss 1

@@ -18,7 +18,6 @@ rect -17 12 17 188
 rect 109 12 143 188
 << poly >>
 rect 28 288 98 298
-rect 98 200 110 240
 rect 28 254 46 288
 rect 80 254 98 288
 rect 28 200 98 254
@@ -52,5 +51,5 @@ rect 100 0 152 12
 << labels >>
 rlabel metal1 37 239 89 303 0 g
 rlabel metal1 -26 0 26 200 0 sd1
-rlabel metal1 100 0 152 200 0 sd2
+rlabel metal1 102 0 154 200 0 sd2
 << end >>
