@@ -14,8 +14,8 @@ The second block, `modified_latch`, is not built yet.
 |---|---|
 | `make` | installs missing Debian packages, builds the device tables, writes the netlist, tiles the layout and writes GDS, LEF and the wiring estimate under build/ |
 | `make tables` | runs the ngspice sweeps and mismatch runs of every leaf geometry and writes the tables and their figures to build/tables/ (doc/tables.md), printing its time |
-| `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell; CI runs this through .ci/run |
-| `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md); signoff takes every core it may use, so run it under taskset on a shared machine |
+| `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell, and is what CI runs through .ci/run |
+| `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md). signoff takes every core it may use, so run it under taskset on a shared machine |
 | `make check-layout` | checks build/gds/double_tail.gds for one closed substrate ring round every device and a dummy beside each end of every input row (doc/layout_check.md) |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 

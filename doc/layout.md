@@ -53,15 +53,19 @@ the lower net alternates from one of its crossings to the next, the stubs of
 both nets run to both levels, and the two spines of a pair cover the same
 height. Every other shape of the plan has its exact mirror image, which
 tests/plan_test.tcl checks, together with equal wire on every layer for the
-two nets of each pair.
+two nets of each pair. For the pairs that cross, it checks instead that both
+nets cross and have the same list of shape sizes (layer, width and height),
+and it refuses any two nets whose shapes touch on one layer, which is how it
+catches a crossing track moved onto its partner's level.
 
 On the extracted cell of the run below, every coupling from a first-stage node
 to an output agrees with its mirror within 0.0098 fF, and every pair's total
 capacitance within 0.0161 fF, except the outputs, which differ by 0.051 fF
 against the layout check's 0.02 fF. The difference is in their couplings to
 t2 and to the vdd shields, which the two crossings of the outputs meet in
-different surroundings. The check on the extracted cell is a listed miss
-until this is closed.
+different surroundings. That one total is a listed miss
+(layout_symmetry_double_tail_outputs) until it is closed, and every other
+total and coupling gates `make test`.
 
 ## Results
 

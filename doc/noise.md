@@ -66,8 +66,13 @@ reset term.
   after a high one, positive when the cell favours its last decision.
 
 The bench fails without printing a figure on any ngspice error or "failed"
-line, fewer than 900 counted decisions, fewer than five levels, a curve that is
-all high or all low after either history, and a fit that does not converge.
+line, a netlist line that ngspice ignored, a run that stops before its end
+marker, fewer than 900 counted decisions, fewer than five levels, a curve that
+is all high or all low after either history, and a fit that does not
+converge. The ngspice runner that it shares with the tables gives each of the
+first kinds its own message, and tests/ngspice_test.tcl runs a small deck of
+each kind (a failed measure with the end marker still echoed, an error line,
+an ignored line, a missing end marker and a non-zero exit).
 
 ## Checks
 
@@ -75,35 +80,37 @@ tests/noise_test.tcl holds the fit to synthetic counts with known sigma, means
 and split (both signs of mean and of split) within 5%, and shows that the split
 fit reads 0.69 mV where one probit over both histories would read 0.80 mV. It
 also checks the kT/C term of 10 fF against the hand value 0.6437 mV, the
-trrandom amplitude, the referral of a synthetic static case by hand, and the
-refusals (too few levels, all high or all low, a step, a garbled count or
-decision file, an undecided cycle).
+trrandom amplitude, and a synthetic static case against figures worked out
+beside it in the test (the referred reset terms, the second stage's referral
+and the predicted sigma of 0.15808 mV, each within 0.1%), and the refusals
+(too few levels, all high or all low, a step, a garbled count or decision
+file, an undecided cycle).
 
 The static case itself runs in `make test` on the schematic at tt. The same
 static point, driven only by the two input sources sized from its own
 input-referred density, must give the rms of the first-stage output within 10%
 of its .noise total. Both pass through two poles at 500 MHz, where the
 trrandom spectrum is flat, because the edges of the steps reach the held nodes
-through the gate capacitance of the pairs. The last run read 1.153e-7 against
-1.216e-7 (5.2% low). tests/noise_repeat.sh runs the bench again on the inputs
+through the gate capacitance of the pairs. In `make test` at commit 5983da3 it
+read 1.225e-7 against 1.300e-7 (5.8% low). tests/noise_repeat.sh runs the bench again on the inputs
 of sign-off's tt run and expects the same sigma_mv.
 
 ## Figures
 
-On the extracted first cut, from `signoff sim signoff/double_tail.toml noise`
-(ss from `--corner ss` after the late-decision rule), vicm 0.7 V, 27 C:
+From the sign-off run of `make test` at commit 5983da3 (the compact floor
+plan), vicm 0.7 V, 27 C:
 
 | corner | sigma_mv | mean_mv | hysteresis_mv | predicted by the static case | late cycles |
 |---|---|---|---|---|---|
-| tt | 0.333 | -0.229 | 0.010 | 0.290 | 3 |
-| ss | 0.354 | -0.179 | 0.142 | 0.280 | 99 |
-| ff | 0.330 | -0.197 | -0.001 | 0.312 | 0 |
-| sf | 0.274 | -0.019 | 0.060 | 0.223 | 19 |
-| fs | 0.757 | -0.329 | -0.055 | 0.757 | 1 |
+| tt | 0.308 | -0.138 | 0.041 | 0.303 | 0 |
+| ss | 0.341 | -0.172 | 0.047 | 0.292 | 41 |
+| ff | 0.286 | -0.121 | -0.001 | 0.327 | 0 |
+| sf | 0.277 | -0.131 | 0.028 | 0.227 | 4 |
+| fs | 0.748 | -0.164 | 0.003 | 0.808 | 1 |
 
 Every corner meets the specification's 0.8 mV. The stretch row's 0.5 mV is
-missed at fs. At fs the second stage and latch dominate (13.9 of 15.6 nV/rtHz
-at the input, and 0.39 mV of reset noise from each output), because the slow
+missed at fs. At fs the second stage and latch dominate (13.7 of 15.0 nV/rtHz
+at the input, and 0.40 mV of reset noise from each output), because the slow
 nfet MR gives little second-stage gain against the fast pfet latch's current.
 
 At 125 C, from `signoff sim signoff/double_tail.toml noise --corner tt --at
@@ -125,18 +132,23 @@ on the inputs of a signoff run).
 - The second stage and the latch are referred through g2 A1 at outputs held
   at 0.1 vdd, and the output reset samples through the time the outputs take
   to reach vdd/2 on I_o. Both depend on that level, and they set the fs
-  result. With the static case alone at fs, the predicted sigma is 0.996,
-  0.757, 0.624 and 0.532 mV for outputs held at 0.05, 0.1, 0.2 and 0.3 vdd
-  (0.374, 0.290, 0.261 and 0.245 mV at tt).
+  result. With the static case alone on the extracted cell of 5983da3, the
+  predicted sigma at fs is 1.000, 0.808, 0.770 and 0.806 mV for outputs held
+  at 0.05, 0.1, 0.2 and 0.3 vdd (0.378, 0.303, 0.288 and 0.288 mV at tt),
+  from hacora::noise::static_case and budget on sign-off's inputs of that
+  run with only the held level changed.
 - The outputs of this cell do not stay at their reset level while the first
-  stage integrates. In a noiseless transient at vid = 0 they pass 0.12 V about
-  0.25 ns after the rising clock edge at every corner, while fn is still above
-  1.1 V, and they sit at 0.41 to 0.68 V when fn crosses vdd/2. The static
-  point of the plan therefore does not describe the second stage of this cut,
-  and the fs figure is open (`hacora:noise:static_case` in the pending list).
+  stage integrates. In a noiseless transient of the extracted cell of 5983da3
+  at vid = 0 (first rising edge, each corner's models from sign-off's noise
+  run) they pass 0.12 V 0.18 to 0.26 ns after the edge, while fn is still
+  above 1.07 V, and they sit at 0.37 V (sf) to 0.65 V (fs) when fn crosses
+  vdd/2. The static point therefore does not describe the second stage of
+  this cut, and the output sources of the plan are open
+  (`hacora:noise:static_case:output_sources` in the pending list).
 - Their noise is injected at the input, where the first stage integrates it
   over t1, while it really integrates on the outputs over their own time. A
-  probe at fs with the device noise alone and the same seeds put the MR and
+  probe on the first floor plan (commit 9955d76), at fs with the device noise
+  alone and the same seeds, put the MR and
   latch densities of the static case on the outputs as two trrandom current
   sources instead. It read a sigma of 0.206 mV against 0.444 mV with the
   densities referred to the inputs, in the same run time (163 and 172 s), so

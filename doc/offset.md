@@ -60,37 +60,45 @@ vdd/2 rule).
 
 ## Results
 
-On the extracted first cut, vicm 0.7 V, 27 C.
+On the extracted cell of commit 5983da3 (the compact floor plan, eight input
+fingers a side), vicm 0.7 V, 27 C.
 
-With no mismatch, from `signoff sim signoff/double_tail.toml offset --samples 0`:
+With no mismatch, from `signoff sim signoff/double_tail.toml offset --corner
+CORNER --samples 0`, with the bench's 100 mV large cycles:
 
 | corner | vos_mv | hysteresis_mv |
 |---|---|---|
-| tt | -0.227 | 0.117 |
-| ss | -0.190 | 0.806 |
-| ff | -0.205 | 0.044 |
-| sf | -0.029 | 0.366 |
-| fs | -0.344 | 0.117 |
+| tt | -0.146 | 0.190 |
+| ss | -0.154 | 0.557 |
+| ff | -0.125 | 0.088 |
+| sf | -0.146 | 0.366 |
+| fs | -0.176 | 0.190 |
 
-The offset row, 40 samples at tt (`signoff sim signoff/double_tail.toml offset
---corner tt`), reads a sigma of 5.337 mV and a mean of 0.919 mV, which meets the
-specification's 6 mV. Its hysteresis averages 0.115 mV.
+The hysteresis misses the cell's own target of 0.25 mV ("Comparator
+architecture", Reset and memory) at ss and sf even after 100 mV cycles, where
+the plan asks for 300 mV. It is listed in the pending list.
+
+The offset row, 40 samples at tt, read a sigma of 4.818 mV in the sign-off run
+of `make test` at the same commit, which meets the specification's 6 mV.
 
 `make mc` runs `signoff sim signoff/double_tail.toml offset --samples 500` and
 reads every sample's log with scripts/mc_report.py into build/mc/double_tail.md
-and the histogram build/mc/double_tail_vos.png. The last run (534 s of wall
-time on 8 cores, 4214 processor seconds) gave:
+and the histogram build/mc/double_tail_vos.png. Its run at 5983da3 (1475 s of
+wall time on three cores, 4400 processor seconds) gave:
 
-- a mean of 0.225 mV and a sigma of 5.534 mV, with a 95% confidence interval of
-  5.211 to 5.900 mV (chi-square, 499 degrees of freedom);
-- one sample outside 3 sigma about the mean (sample 78 at -17.47 mV, -3.20
+- a mean of 0.089 mV and a sigma of 5.568 mV, with a 95% confidence interval of
+  5.243 to 5.936 mV (chi-square, 499 degrees of freedom);
+- one sample outside 3 sigma about the mean (sample 299 at -17.04 mV, -3.08
   sigma), where a normal spread would put about 1.4;
-- hysteresis of 0.116 mV on average (0.088 to 0.146 mV);
-- brackets of 14.6 uV in 499 samples and 20 uV in one.
+- hysteresis of 0.192 mV on average (0.176 to 0.220 mV);
+- brackets of at most 20 uV.
 
-The sigma meets the 6 mV of the specification but not the 4.9 mV that the
-sizing aims at ("Comparator architecture", Risks). One sample costs about
-8.5 processor seconds, so the row's 40 samples take about 5.7 core-minutes.
+The sigma meets the specification's 6 mV, but the upper end of its interval
+is above the 5.0 mV that the plan asks of the population ("Comparator
+architecture", Offset and kickback), which is listed in the pending list. The
+40-sample figure of CI (4.82 mV) reads well under the population's. One sample
+costs about 8.8 processor seconds, so the row's 40 samples take about
+5.9 core-minutes.
 
 ## Tests
 
@@ -111,13 +119,19 @@ on the schematic with the kit's models at tt (cells in tests/cases/offset/).
   wider bracket from either search.
 - A missing and a garbled cell fail, and the log parser refuses a missing,
   garbled or repeated figure and an ngspice error.
+- Every case that must fail names the message it must fail with (a `* says`
+  line, such as "no switching point inside the first bracket" for the 31 mV
+  stand-ins). The message must be in the log no later than its first error
+  line, so that an unrelated ngspice error fails the case. Each refused log of
+  the parser names its message in the same way.
 
 tests/mc_report_test.py checks the reader of `make mc` on run folders in
-tests/cases/mc/. Its sigma and confidence interval are compared with a hand
-calculation, samples just outside and just inside 3 sigma are placed on both
-sides, and a missing log, a missing, garbled or repeated value, an ngspice
-error, a sample fewer or more than asked, another corner and a missing run
-folder each fail.
+tests/cases/mc/. Its sigma and confidence interval are compared with figures
+worked out in the test from the chi-square table, samples just outside and
+just inside 3 sigma are placed on both sides, and a missing log, a missing,
+garbled or repeated value, an ngspice error, a sample fewer or more than
+asked, another corner and a missing run folder each fail with the message
+that the case names.
 
 ## Not run
 

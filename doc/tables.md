@@ -169,7 +169,14 @@ tests/tables_test.tcl checks the tables against their own sources.
   another corner and a missing or garbled mismatch table.
 - The gm/ID search on synthetic tables whose greatest gm/ID lies at the
   bottom of the grid and in its middle.
+- The crossing search of the mismatch runs on a synthetic curve of 1, 10
+  and 100 nA. A current at the last point and just past the first point is
+  found, and a current just past the last point, one at the first point and
+  a curve with a zero current before the crossing are refused, each with its
+  own message.
 
 tests/spec_test.tcl reads the locked specification and checks that the
 reader refuses a missing or garbled file, an unknown row or key, a row
 without a figure or limit, a limit that is not a number and the kit nokit.
+Hacora also refuses an unset or empty PDK_ROOT, to which the Makefile gives
+its default.

@@ -12,7 +12,7 @@ effects with the same numbers.
 | `read_tech ?path?` | the values below from the extract section (the kit's sky130A.tech by default) |
 | `estimate shapes tech` | net -> `total`, `ground` and `couplings` (other net -> fF), in fF |
 | `read_leaf path` | `{layer pin x1 y1 x2 y2}` in um for every wiring shape of a Magic leaf |
-| `compare estimates netlist ?substrate?` | each net's estimate, extracted total and ratio, and the worst ratio |
+| `compare estimates netlist ?substrate?` | each net's estimate, extracted total, ratio and verdict against the bound of 0.85 to 1.15 (inclusive), the nets outside it, and the worst ratio |
 
 ## Model
 
@@ -138,8 +138,8 @@ runs in under a second.
 | local interconnect over an n-well | vdd | 3.129 | 3.129 | 1.0000 |
 | local interconnect over an n-well | e | 0.673 | 0.673 | 0.9999 |
 
-The test prints every net of every structure (35 in all), and none is off by
-more than 0.07%.
+The test prints every net of every structure (35 in all) and holds each to
+1%. In `make test` at commit 5983da3 none was off by more than 0.07%.
 
 The design review's second figure, 4.62 fF for the wire over metal 1 beside a
 neighbour at minimum spacing, is met with a plate reaching 2 um past the
