@@ -27,30 +27,37 @@ Case   Severity  Covered by
 DR-01  high      signoff's common_mode row at five corners
 DR-02  high      later work (``hacora:model:double_tail``)
 DR-03  high      static case in ``make test``; later work
-                 (``hacora:noise:static_case``)
+                 (``hacora:noise:static_case:output_sources``)
 DR-04  high      ``tests/noise_repeat.sh``, noise row at five corners
-DR-05  high      later work (``hacora:crossings:decision``)
+DR-05  high      decision bench at the 60 crossings, run once at 5983da3;
+                 later work (``hacora:crossings:study`` and the rows
+                 of its failing points)
 DR-06  high      later work (``hacora:sizing``)
-DR-07  high      one CI run under ``taskset -c 0,1``
-DR-08  medium    signoff's offset row at tt with 40 samples; ``make mc`` with 500
+DR-07  high      one CI run under ``taskset -c 0,1`` (17 min 4 s at d57a608)
+DR-08  medium    signoff's offset row at tt with 40 samples; ``make mc`` with
+                 500, open for the population bound
+                 (``hacora:offset:population``)
 DR-09  medium    decision bench cases, noise bench refusals
-DR-10  medium    hand check of the clock energy term against the bench
+DR-10  medium    open; the hand check of the clock energy term is a listed
+                 miss (``clock_energy``)
 DR-11  medium    table lookups just past each grid edge; later work
                  (``hacora:model:vx_vy_curve``)
 DR-12  medium    signoff's [[rebuilt]] entries
 R2-1   high      noise bench (``tests/noise_test.tcl``, sign-off's noise row);
-                 later work (``hacora:noise:static_case``)
+                 later work (``hacora:noise:static_case:output_sources``)
 R2-2   medium    fixed, decision bench cases
 R2-3   high      probit tests with a known split (``tests/noise_test.tcl``)
-R2-4   high      noise at 125 C run once; later work
-                 (``hacora:crossings:high_supply``)
+R2-4   high      decision bench at the 1.26 V crossings and noise at 125 C,
+                 run once at 5983da3; later work (``hacora:crossings:study``)
 DR-13  high      extracted noise corner timed, CI timed under ``taskset -c 0,1``
+                 (17 min 4 s at d57a608)
 DR-14  high      ``tests/wiring_cell.tcl`` after sign-off, ``tests/wiring_test.tcl``
 DR-15  medium    the plan's mirror check (``tests/plan_test.tcl``); the layout
                  check's symmetry part after sign-off
 DR-16  medium    probit tests with a known split (``tests/noise_test.tcl``)
 DR-17  medium    the layout check's symmetry part (``tests/layout_check_test.py``,
-                 and after sign-off); listed miss ``layout_symmetry_double_tail``
+                 and after sign-off); listed miss
+                 ``layout_symmetry_double_tail_outputs``
 R4-1   high      the symmetry part after sign-off; listed miss
 R4-2   high      Magic DRC in sign-off; the plan's track and spine pitch
 R4-3   medium    open; named in the floor plan note
@@ -58,7 +65,7 @@ R4-4   medium    the plan's mirror check on the split rows
 R4-5   medium    ``tests/wiring_test.tcl``, ``tests/wiring_cell.tcl``
 R4-6   medium    ``tests/layout_check_test.py`` (a finger between the dummy and
                  the pair)
-R4-7   medium    open (``hacora:layout:check:latch_half``)
+R4-7   medium    open (``hacora:leaf:latch_half``)
 R4-8   low       the floor plan note; LEF written by Magic
 =====  ========  ==============================================================
 
@@ -79,9 +86,9 @@ discharges two nodes from vdd and a pfet pair charges two nodes from ground
 of the nfet pair and sf as that of the pfet pair ("Comparator architecture",
 Risks).
 
-It is covered in the first cut by signoff's common_mode row at all five
-corners. The sizing's corner order comes with the sizing and stays open as
-``hacora:sizing``.
+It is covered by signoff's common_mode row at all five corners, which two
+points at ss still miss (``double_tail:spec:common_mode``). The sizing's
+corner order comes with the sizing and stays open as ``hacora:sizing``.
 
 DR-02 The double tail has no stable point in phase 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -117,11 +124,12 @@ only their amplitude.
 
 The static case is built (hacora/noise.tcl). Its transient with the two input
 sources alone runs in ``make test`` at tt on the schematic and read the
-first-stage output 5.2% under its .noise total in the last run, within the
+first-stage output 5.8% under its .noise total at commit 5983da3, within the
 10% bound, and the noise bench sizes its sources at the same point at every
-corner. The static point of the plan does not describe this cell's second
-stage, whose outputs have left their reset level when fn crosses mid-swing.
-That part stays open as ``hacora:noise:static_case``.
+corner. The static point does not describe this cell's second stage, whose
+outputs have left their reset level when fn crosses mid-swing (0.37 to 0.65 V
+on the extracted cell of 5983da3). The output sources of the plan stay open
+as ``hacora:noise:static_case:output_sources``.
 
 DR-04 trnoise does not repeat under a fixed seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -151,8 +159,15 @@ Every crossing now runs at vicm 0.5, 0.7 and 0.9 V, slow and cold also at
 1.14 V. The passives crossing scales the extracted wiring capacitance by plus
 and minus 19% on a copy of the netlist ("Comparator architecture", Studies).
 
-``make crossings`` with its result recorded will cover it. It has not been run
-and stays open as ``hacora:crossings:decision``.
+The decision bench ran once at all 60 points on the extracted cell of
+5983da3 (``signoff sim signoff/double_tail.toml decision --corner
+tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.14,1.26 --at vicm=0.5,0.7,0.9``,
+161 s of wall time on three cores). 49 points pass. ss and sf at -40 C and
+1.14 V fail at every vicm, ss and fs at 125 C and 1.14 V fail at vicm 0.5 V
+(ss also at 0.7 and 0.9 V), and fs at 125 C, 1.26 V and vicm 0.5 V is late.
+Each failing group is a row of the pending list with its figures.
+``make crossings``, which records the study and adds the wiring crossing, is
+not built and stays open as ``hacora:crossings:study``.
 
 DR-06 An exhaustive sizing search takes hours
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -182,7 +197,10 @@ The fix is cheaper noise sources, nested DC sweeps for the tables within
 and one whole CI run measured on two cores.
 
 One whole CI run is timed under ``taskset -c 0,1`` whenever the flow grows,
-and must stay under 50 minutes.
+and must stay under 50 minutes. ``bash .ci/run`` on a fresh clone of commit
+d57a608, with an empty HOME and under ``taskset -c 0,1``, passed in 17 min
+4 s of wall time, of which sign-off's spec group took 637 s. On eight cores
+the same commit took 8 min 30 s.
 
 DR-08 The offset split leaves no margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,11 +212,12 @@ A split of 4.5 mV from the pairs and 3.5 mV from the second stage gives
 The split is now 4.0 mV and 2.6 mV (4.8 mV in all), with about 4 um2 of gate
 per side for each pair, and the sizing aims at 4.9 mV (a 22% margin).
 
-The offset row at tt with 40 samples covers it (5.34 mV on the first cut,
-met). ``make mc`` (``signoff sim signoff/double_tail.toml offset --samples
-500``) gave a sigma of 5.53 mV, 5.21 to 5.90 mV at 95% (doc/offset.md). Both
-meet the specification's 6 mV but not the 4.9 mV that the sizing aims at,
-which stays with ``hacora:sizing``.
+The offset row at tt with 40 samples covers it (4.82 mV in the sign-off run
+at commit 5983da3, met). ``make mc`` (``signoff sim
+signoff/double_tail.toml offset --samples 500``) gave a sigma of 5.57 mV at
+the same commit, 5.24 to 5.94 mV at 95% (doc/offset.md). Both meet the
+specification's 6 mV, but the population misses the 5.0 mV that the plan now
+asks of its upper bound, which stays open as ``hacora:offset:population``.
 
 DR-09 A failed measure keeps its previous value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,7 +230,7 @@ Each cycle of the decision bench has its own measure names, preset to the clock
 period and to wrong before they run. The noise bench fails on any "failed" or
 "Error" line and on fewer than 900 counted decisions.
 
-The decision bench is built in the first cut, with bench cases for a late
+The decision bench has bench cases for a late
 decision, an unreset output and a wrong sense, each of which must give
 ``correct = 0``. The noise bench fails on any "failed" or "Error" line and on
 fewer than 900 counted decisions, and prints no figure then.
@@ -236,8 +255,11 @@ draws it), but the ideal source's net energy was 7.6 fJ per cycle. About
 energy_fj now adds vdd times the charge that the clock source delivers on its
 rising edges.
 
-The decision bench counts the clock charge on rising edges in the first cut,
-and the clock energy term has a hand check against the bench figure.
+The decision bench counts the clock charge on rising edges. The hand check of
+the clock energy term against the bench figure misses its 10% band (80.8 fJ
+from the full oxide and overlap capacitance against 57.3 fJ from the bench at
+tt) and is a listed miss (``clock_energy`` in tests/misses), so the case stays
+open.
 
 DR-11 The tables stopped short of the switches' source voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -265,7 +287,7 @@ the sign-off report, whose folder is emptied at the start of each run.
 Every step now writes under build/, the committed copies change only through
 ``make update-views``, and the datasheet is made after sign-off.
 
-In the first cut the committed views are refreshed only by
+The committed views are refreshed only by
 ``make update-views`` and held by signoff's [[rebuilt]] entries. The datasheet
 is not built yet (``hacora:views:datasheet``).
 
@@ -294,9 +316,10 @@ latch at the output holders and refers it to the input through the
 second stage's transconductance times the first-stage gain. Each reset node's
 kT/C (fn, fp, qn, qp, outp, outn), sized from its capacitance in the netlist
 under test, is added to the input as a fresh Gaussian value every cycle.
-``tests/noise_test.tcl`` checks a kT/C term and its referral by hand and that
-MR and the latch reach the second-stage output. How well the static point
-describes the second stage is open as ``hacora:noise:static_case``.
+``tests/noise_test.tcl`` checks a kT/C term and its referral against worked
+figures, the predicted sigma of a synthetic static case, and that MR and the
+latch reach the second-stage output. How well the static point describes the
+second stage is open as ``hacora:noise:static_case:output_sources``.
 
 R2-2 Invalid logic levels count as correct
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,18 +383,18 @@ where a cell can fail unsimulated.
 The rule is that the crossings add ss, fs and sf at -40 C and 1.26 V and ff at
 125 C and 1.26 V, and run the noise bench at 125 C.
 
-We ran the shortest simulation of the first case, the extracted decision
-bench of the first cut at fs, -40 C and vicm 0.5 V. It took 1.24 ns at
-1.26 V and 1.62 ns at 1.14 V, where it misses. In this cell the pfet pair
-carries vicm 0.5 V, so the high supply is not the slow end there, but the
-low-supply point fails and the other corners were not run.
+The decision bench ran once at every crossing of process, -40 and 125 C and
+1.14 and 1.26 V on the extracted cell of 5983da3 (DR-05). Every point at
+1.26 V passes except fs at 125 C and vicm 0.5 V, whose odd cycles decide in
+1.65 ns. In this cell the pfet pair carries vicm 0.5 V, so the high supply is
+not the slow end there, and the cold 1.14 V points fail instead
+(``hacora:crossings:cold_low_supply``).
 
-The noise bench ran once at 125 C on the extracted first cut
-(``signoff sim signoff/double_tail.toml noise --corner tt --at temp=125`` and
-the same at ff). It read 0.420 mV at tt and 0.456 mV at ff, within the 0.8 mV
-row, so the hot-noise half is closed. The supply crossings are not built and
-stay open as ``hacora:crossings:high_supply``, and the failing point is named
-in ``hacora:crossings:decision``.
+The noise bench ran once at 125 C on the same cell (``signoff sim
+signoff/double_tail.toml noise --corner tt --at temp=125`` and the same at
+ff). It read 0.405 mV at tt and 0.427 mV at ff, within the 0.8 mV row
+(doc/noise.md). ``make crossings``, which records these runs, is not built
+and stays open as ``hacora:crossings:study``.
 
 Third review
 ------------
@@ -392,18 +415,20 @@ Fixed. Every group's noise and the reset samples are referred to the two input
 pins through the static case's gain, the white steps are 137 ps long and sit
 0.5 ps off the 25 ps grid of the other edges, the reset samples ride on the
 level sources, and the S-curve uses the natural previous decision, so 916
-cycles serve 915 counted decisions. One extracted corner takes 160 to 200 s of
-wall time on one core (doc/noise.md).
+cycles serve 915 counted decisions. One extracted corner takes about three
+minutes of wall time on one core (171 and 196 s at 125 C at 5983da3,
+doc/noise.md).
 
 Covered by the timed extracted corner and by one CI run on a clean clone under
-``taskset -c 0,1``.
+``taskset -c 0,1`` (17 min 4 s at d57a608, DR-07).
 
 DR-16 Hysteresis makes the noise row read high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Decisions that follow mixed histories form two probit curves offset by the
 hysteresis h, and one fitted probit reads sqrt(sigma^2 + (h/2)^2). With the
-first cut's 0.82 mV at ss, a true 0.69 mV reads 0.804 mV and fails the row,
+0.82 mV of the first floor plan at ss, a true 0.69 mV reads 0.804 mV and fails
+the row,
 and the model, which has no hysteresis term, would be compared with an unlike
 figure.
 
@@ -436,10 +461,11 @@ build/layout/CELL.wiring. Our Magic extracts the lone wire at 1.570 fF, the
 value of area and fringe on every side, and not at the 1.41 fF that the
 review quotes, so that figure is not a test case.
 
-Covered by ``tests/wiring_test.tcl`` (hand figures and small structures
-extracted by Magic, within 0.07%) and by ``tests/wiring_cell.tcl`` after
-sign-off, which holds every net of the cell within 15% of the extracted
-netlist.
+Covered by ``tests/wiring_test.tcl`` (hand figures, and small structures
+extracted by Magic, each net held to 1%, the worst 0.07% off in ``make test``
+at 5983da3) and by ``tests/wiring_cell.tcl`` after sign-off, which holds every
+net of the cell within the bound of ``hacora::wiring::compare``, 0.85 to 1.15
+of the extracted netlist (inp the worst at 0.932 at 5983da3).
 
 DR-15 An A B B A D order cannot be mirrored
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -470,9 +496,10 @@ Fixed. The symmetry part of the layout check bounds each mirror pair's total
 node to an output within 0.01 fF (doc/layout_check.md).
 
 Covered by ``tests/layout_check_test.py`` (each bound just past, in both
-orders) and by the check on the extracted cell after sign-off, which is a
-listed miss while the outputs' totals differ by more than the bound (see
-R4-1).
+orders) and by the check on the extracted cell after sign-off. There every
+item but the outputs' total gates ``make test``, and that total is a listed
+miss (``layout_symmetry_double_tail_outputs``) while it differs by more than
+the bound (see R4-1).
 
 Fourth review
 -------------
@@ -502,8 +529,10 @@ near the axis shares one level, and each track ends only as far past its pins
 as its via needs. On the extracted cell every coupling pair is within its
 bound, and all totals but the outputs' are within 0.02 fF (doc/layout.md).
 
-Covered by the symmetry part of the layout check after sign-off, a listed
-miss until the outputs' totals meet the bound.
+Covered by the symmetry part of the layout check after sign-off. The
+outputs' total (0.0508 fF at 5983da3) is a listed miss and the pending row
+``hacora:layout:symmetry`` until it meets the bound, and every other item
+gates.
 
 R4-2 Via 3 does not fit a 0.6 um pitch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -587,7 +616,7 @@ Severity is medium.
 
 Open. The latch half leaf with both devices is not built. The latch nfet and
 pfet stay in separate, adjacent rows on the shared finger drawings, and
-``hacora:layout:check:latch_half`` stays pending.
+``hacora:leaf:latch_half`` stays pending.
 
 R4-8 Metal 4 spines and ports
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -122,7 +122,7 @@ near "reset samples have unit variance" [expr {$square / 20000}] 1.0 0.03
 check "reset samples have zero mean" {abs($sum / 20000) < 0.02}
 
 # SOURCE AMPLITUDES
-# kT/C of 10 fF at 27 C by hand: sqrt(1.380649e-23 * 300.15 / 1e-14) = 0.64374 mV.
+# kT/C of 10 fF at 27 C: sqrt(1.380649e-23 * 300.15 / 1e-14) = 0.64374 mV.
 near "kT/C of 10 fF" [hacora::noise::ktc 10e-15 27] 0.64374e-3 0.001
 refuses_script "kT/C of no capacitance" {hacora::noise::ktc 0 27} "*capacitance 0*"
 # A 137 ps step holding sigma has 2 sigma^2 step of one-sided density:

@@ -16,13 +16,15 @@ The second block, `modified_latch`, is not built yet.
 | `make tables` | runs the ngspice sweeps and mismatch runs of every leaf geometry and writes the tables and their figures to build/tables/ (doc/tables.md), printing its time |
 | `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell, and is what CI runs through .ci/run |
 | `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md). signoff takes every core it may use, so run it under taskset on a shared machine |
-| `make check-layout` | checks build/gds/double_tail.gds for one closed substrate ring round every device and a dummy beside each end of every input row (doc/layout_check.md) |
+| `make check-layout` | checks build/gds/double_tail.gds for one closed substrate ring round every device, the input rows of the design file and a dummy beside each end of every input row (doc/layout_check.md) |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 
 ## Tools
 
 The flow needs Magic, Netgen, ngspice, KLayout, tclsh with tcllib, Python 3.11
-or newer, gnuplot and the SKY130A PDK under PDK_ROOT (default /opt/pdk).
+or newer, gnuplot and the SKY130A PDK under PDK_ROOT. The Makefile gives
+PDK_ROOT its default (/opt/pdk) and exports it, and Hacora's scripts refuse to
+run without it.
 `make` installs tcllib and gnuplot-nox with apt-get, without recommended
 packages, when they are missing and stops when any other tool is absent.
 
@@ -37,7 +39,9 @@ that every failing item is listed in signoff/pending with its reason, and
 Leaf cells under cells/ are drawn in Magic from paint, one finger each: an
 nfet and a pfet finger at 1 um and at 2 um, a dummy of each polarity and a
 ring segment of each kind. cells/units.tcl gives their geometry and the
-drawing that serves each role of the design file. The floor plan,
+drawing that serves each role of the design file. tests/leaf_pins.tcl checks
+each leaf's pins and the pitch of its contact columns, and DRC is left to
+sign-off, which judges every leaf as tiled in the cell. The floor plan,
 hacora/plan.tcl, runs under tclsh: it places the rows of designs/CELL.tcl
 mirror-symmetric about a vertical axis, assigns metal 2 stubs, metal 3 tracks
 and metal 4 spines, and returns every rectangle with its net. hacora/layout.tcl

@@ -79,7 +79,7 @@ an ignored line, a missing end marker and a non-zero exit).
 tests/noise_test.tcl holds the fit to synthetic counts with known sigma, means
 and split (both signs of mean and of split) within 5%, and shows that the split
 fit reads 0.69 mV where one probit over both histories would read 0.80 mV. It
-also checks the kT/C term of 10 fF against the hand value 0.6437 mV, the
+also checks the kT/C term of 10 fF against its closed form (0.6437 mV), the
 trrandom amplitude, and a synthetic static case against figures worked out
 beside it in the test (the referred reset terms, the second stage's referral
 and the predicted sigma of 0.15808 mV, each within 0.1%), and the refusals
@@ -114,13 +114,14 @@ at the input, and 0.40 mV of reset noise from each output), because the slow
 nfet MR gives little second-stage gain against the fast pfet latch's current.
 
 At 125 C, from `signoff sim signoff/double_tail.toml noise --corner tt --at
-temp=125` and the same at ff: tt reads 0.420 mV (mean -0.250 mV, hysteresis
-0.216 mV) and ff 0.456 mV (mean -0.171 mV, hysteresis 0.011 mV).
+temp=125` and the same at ff on the extracted cell of 5983da3: tt reads
+0.405 mV (mean -0.159 mV, hysteresis 0.073 mV, predicted 0.466 mV) and ff
+0.427 mV (mean -0.142 mV, hysteresis 0.061 mV, predicted 0.522 mV).
 
-One extracted corner takes 160 to 200 s of wall time on one core, measured
-beside other single-core runs on an eight-core machine: 163 s for tt at
-125 C, and 177 to 200 s for tt at 27 C (`tclsh bin/hacora noise double_tail`
-on the inputs of a signoff run).
+One extracted corner takes about three minutes of wall time on one core. The
+two runs at 125 C above took 196 s (tt) and 171 s (ff), each one process
+under `taskset` on three cores beside other runs of our own on an eight-core
+machine.
 
 ## Approximations
 
