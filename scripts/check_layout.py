@@ -29,7 +29,7 @@ STACK = (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3
 
 INPUTS = ("inp", "inn")
 RAILS = ("vss", "vdd")
-ROWS_SCRIPT = Path(__file__).resolve().parent / "input_rows.tcl"
+DESIGN_SCRIPT = Path(__file__).resolve().parent / "design_facts.tcl"
 
 # SYMMETRY
 TOTAL_BOUND_FF = 0.02
@@ -284,26 +284,36 @@ def check_dummies(strips, gates, nwell, nets, names, dbu):
     return True, [f"dummies: {total} input rows, each with both end dummies"], rows
 
 
-# INPUT ROWS
-# The rows are read by hacora::read_design under tclsh, so that a design the
-# plan or the netlist would refuse is refused here too.
-def read_input_rows(path):
+# DESIGN FILE
+# Read by hacora::read_design under tclsh, so that a design the plan or the
+# netlist would refuse is refused here too. Returns the mirror pairs in the
+# design's order and the rail of each input row.
+def read_design(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no design file at {path}")
     try:
-        result = subprocess.run(["tclsh", str(ROWS_SCRIPT), str(path)], capture_output=True, text=True)
+        result = subprocess.run(["tclsh", str(DESIGN_SCRIPT), str(path)], capture_output=True, text=True)
     except FileNotFoundError:
-        raise CheckError("no tclsh to read the rows of the design file") from None
+        raise CheckError("no tclsh to read the design file") from None
     if result.returncode != 0:
-        message = result.stderr.strip() or f"{ROWS_SCRIPT.name} exited with {result.returncode}"
-        raise CheckError(f"cannot read the rows of {path}: {message}")
-    rows = {}
+        message = result.stderr.strip() or f"{DESIGN_SCRIPT.name} exited with {result.returncode}"
+        raise CheckError(f"cannot read the design {path}: {message}")
+    pairs, rows = [], {}
     for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\S+) (vss|vdd)", line)
-        if not match or match.group(1) in rows:
-            raise CheckError(f"{path}: unparsed row line from {ROWS_SCRIPT.name}: '{line}'")
-        rows[match.group(1)] = match.group(2)
+        mirror = re.fullmatch(r"mirror (\S+) (\S+)", line)
+        row = re.fullmatch(r"input (\S+) (vss|vdd)", line)
+        if mirror:
+            pairs.append(mirror.groups())
+        elif row and row.group(1) not in rows:
+            rows[row.group(1)] = row.group(2)
+        else:
+            raise CheckError(f"{path}: unparsed line from {DESIGN_SCRIPT.name}: '{line}'")
+    return pairs, rows
+
+
+def read_input_rows(path):
+    _, rows = read_design(path)
     if not rows:
         raise CheckError(f"{path}: no row has a finger with its gate on inp or inn")
     return rows
@@ -350,16 +360,9 @@ def check_gds(path, cell_name, design):
 
 # MIRROR MAP
 def read_mirror(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no design file at {path}")
-    found = re.findall(r"^\s*set\s+mirror\s+\{([^}]*)\}", path.read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise CheckError(f"{path}: expected one 'set mirror {{...}}' line, found {len(found)}")
-    words = found[0].split()
-    if not words or len(words) % 2:
-        raise CheckError(f"{path}: the mirror map needs pairs of nets, got {len(words)} names")
-    pairs = list(zip(words[0::2], words[1::2]))
+    pairs, _ = read_design(path)
+    if not pairs:
+        raise CheckError(f"{path}: the design has no mirror map")
     mirror = {}
     for left, right in pairs:
         if left in mirror or right in mirror or left == right:

@@ -173,9 +173,9 @@ DESIGN_CASES = [
     ("gds_design_no_input_row", "rows_no_input.tcl", ERROR,
      [r"error: \S*rows_no_input\.tcl: no row has a finger with its gate on inp or inn$"]),
     ("gds_design_garbled", "rows_garbled.tcl", ERROR,
-     [r"error: cannot read the rows of \S*rows_garbled\.tcl: hacora: .*missing close-brace"]),
+     [r"error: cannot read the design \S*rows_garbled\.tcl: hacora: .*missing close-brace"]),
     ("gds_design_no_rows", "no_mirror.tcl", ERROR,
-     [r"error: cannot read the rows of \S*no_mirror\.tcl: hacora: .* sets no 'rows'"]),
+     [r"error: cannot read the design \S*no_mirror\.tcl: hacora: .* sets no 'rows'"]),
     ("gds_design_missing", "absent.tcl", ERROR, [r"error: no design file at \S*absent\.tcl$"]),
 ]
 
@@ -194,7 +194,7 @@ def gds_cases():
     no_tools.mkdir()
     results.append(("gds_no_tclsh", judge(*run("gds", gds, "--cell", CELL, "--design", design,
                                                env=dict(os.environ, PATH=str(no_tools))), ERROR,
-                                          [r"error: no tclsh to read the rows of the design file"])))
+                                          [r"error: no tclsh to read the design file"])))
     results.append(("gds_no_design_argument", judge(*run("gds", gds, "--cell", CELL), ERROR,
                                                     [r"required: --design"])))
 
@@ -303,9 +303,14 @@ def symmetry_cases():
         results.append((f"symmetry_{name}", judge(*output, want, patterns)))
     results.append(("symmetry_missing", judge(*run("symmetry", cases / "absent.spice", "--design", design), ERROR,
                                               [r"error: no netlist at"])))
-    results.append(("symmetry_no_mirror", judge(*run("symmetry", cases / "balanced.spice", "--design",
-                                                     cases / "no_mirror.tcl"), ERROR,
-                                                [r"error: .*: expected one 'set mirror \{\.\.\.\}' line, found 0"])))
+    for name, case, pattern in [
+        ("symmetry_no_mirror", "rows_no_mirror.tcl", r"error: \S*rows_no_mirror\.tcl: the design has no mirror map$"),
+        ("symmetry_mirror_no_outputs", "rows_mirror_no_outputs.tcl",
+         r"error: \S*rows_mirror_no_outputs\.tcl: the mirror map has no outp$"),
+        ("symmetry_design_no_rows", "no_mirror.tcl", r"error: cannot read the design \S*no_mirror\.tcl: hacora: .* sets no 'rows'"),
+    ]:
+        results.append((name, judge(*run("symmetry", cases / "balanced.spice", "--design", cases / case), ERROR,
+                                    [pattern])))
     for name, case, options, want, patterns in SELECTION_CASES:
         output = run("symmetry", cases / f"{case}.spice", "--design", design, *options)
         results.append((f"symmetry_{name}", judge(*output, want, patterns)))

@@ -48,9 +48,10 @@ text of the leaf cells (g, sd1, tap) before it flattens the cell.
   the n-well and vss otherwise.
 - The input rows of the design are the rows with at least one finger whose
   gate is inp or inn (nfet_input_1 and nfet_input_2 on vss, pfet_input_1 and
-  pfet_input_2 on vdd for the double tail). They are read by
-  hacora::read_design under tclsh (scripts/input_rows.tcl), so the check
-  refuses a design file that the plan would refuse. The GDS must hold as many
+  pfet_input_2 on vdd for the double tail). Both parts of the check read the
+  design through hacora::read_design under tclsh (scripts/design_facts.tcl,
+  which prints the mirror pairs and the input rows), so they refuse a design
+  file that the plan would refuse. The GDS must hold as many
   input rows on each rail as the design. This catches a connection slip that
   cuts some rows off inp and inn, because the dummy check below only sees the
   rows that are still connected.
@@ -75,8 +76,9 @@ lost its ring still reports it when the vss label sat on the ring's metal.
 
 ## Symmetry
 
-The mirror map is the `set mirror` line of the design (inp with inn, fp with
-fn, qp with qn and outn with outp). The total capacitance of a net is every C
+The mirror map is the design's `mirror` variable as hacora::read_design reads
+it (inp with inn, fp with fn, qp with qn and outn with outp), and it must pair
+every first-stage node and output. The total capacitance of a net is every C
 element on it, to any other node, plus the junction capacitance of every drain
 and source on it. A drain or source on the device's own bulk net is left out.
 The coupling C(f, o) is the sum of the C elements between f and o.
@@ -181,8 +183,8 @@ fail and 0.0095 fF passes. Two cases place the largest difference in the first
 and in the last pair. A drain 0.1 um2 larger on fn fails (0.1209 fF) and
 passes when fp carries 0.12094836 fF more wiring. A missing net of the map, a
 garbled C value, a resistor line, a device of the made-up kit nokit, an empty
-netlist, a missing netlist and a design without a mirror map must fail with
-their reasons.
+netlist, a missing netlist, a design without a mirror map, one whose map
+lacks the outputs and one without rows must fail with their reasons.
 
 The item options are run on the same netlists. With the fp/fn total 0.0205 fF
 apart, fn heavier and fp heavier, `--without "total fp/fn"` passes and
