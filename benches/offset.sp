@@ -1,7 +1,9 @@
 Hacora comparator offset testbench
 .param vicm=0.7 fclk=250meg cload=10f
 .param rsource=1 ; femtoseconds against the input capacitance, and no zero-ohm warning from ngspice
-.param large=100m ; the input of the cycle before each test cycle
+* 300 mV as in a SAR converter, which asks for a decision on a residue under 1 mV right after one
+* on about 300 mV of the other sign. The memory grows with the size of the previous input.
+.param large=300m ; vid of the cycle before each test cycle
 .param testa=0 testb=0 ; the tested inputs, set by the search
 .param period={1/fclk}
 .csparam period={period}

@@ -16,10 +16,16 @@ wrapper of the decision bench (250 MHz, 50 ps edges, 10 fF on each output).
 
 | cycle | input vid = v(inp) - v(inn) | use |
 |---|---|---|
-| 1 | +100 mV | must decide high, past vdd/2 |
+| 1 | +300 mV | must decide high, past vdd/2 |
 | 2 | test input of search A | decision after a large positive input |
-| 3 | -100 mV | must decide low, past vdd/2 |
+| 3 | -300 mV | must decide low, past vdd/2 |
 | 4 | test input of search B | decision after a large negative input |
+
+The large cycles are 300 mV because the comparator serves a SAR converter,
+which hands it a residue under 1 mV right after a decision on about 300 mV of
+the other sign. The memory grows with the size of the previous input. On the
+extracted cell at ss with no mismatch, `hysteresis_mv` read 0.557, 1.655 and
+3.516 mV after large cycles of 100, 300 and 600 mV (`signoff sim` at 50836a6).
 
 The input changes 3/8 of a period after each falling clock edge. A test is read
 from outp - outn 50 ps before the 50% point of the falling edge, and decides by
@@ -106,17 +112,28 @@ tests/offset_cases.sh runs the deck directly with ngspice on stand-in cells and
 on the schematic with the kit's models at tt (cells in tests/cases/offset/).
 
 - A +3 mV and a -3 mV source in series with inp in front of the schematic read
-  back as -3 and +3 mV within 0.1 mV (-2.9956 and +2.9956 mV).
+  back as -3 and +3 mV within 0.1 mV (-3.0029 and +3.0029 mV with 100 mV and
+  with 300 mV large cycles).
 - Stand-ins switching at plus and minus 29 mV read back, and at plus and minus
-  31 mV, just outside the first bracket, fail.
+  31 mV, just outside the first bracket, fail. Four more switch at 31 or
+  -31 mV after one previous decision and at 29 or -29 mV after the other, so
+  that search A alone and search B alone must fail in the same way.
 - Stand-ins with 0.5 mV and -0.5 mV of hysteresis read back with their sign.
+  A stand-in whose switching point moves by 2.5 thousandths of the previous
+  input reads 1.5 mV of hysteresis with the 300 mV large cycles. With 100 mV
+  cycles it reads a third of that and fails.
 - Stand-ins whose outputs never part, whose outputs part by 0.9 mV near the
-  switching point, whose large cycles reach only 0.49 vdd, or that decide 10 ps
-  after the read fail. At 1.1 mV, 0.51 vdd and 10 ps before the read they pass.
+  switching point, whose large cycles reach only 0.49 vdd (on both outputs, or
+  on outn alone), or that decide 10 ps after the read fail. At 1.1 mV,
+  0.51 vdd and 10 ps before the read they pass.
 - Stand-ins undecided within 5, 25 and 35 uV of the switching point give a
   20 uV bracket, a 60 uV bracket and a failure. Two more are undecided only
   after a high or only after a low decision, so that `bracket_uv` must pick the
   wider bracket from either search.
+- Stand-ins undecided at chosen points of the search's path leave brackets of
+  19.3 uV, which ends the search, and of 20.5 uV, which is halved once more
+  to 10.3 uV. Two more need exactly 24 steps, which passes, and 25 steps,
+  which fails.
 - A missing and a garbled cell fail, and the log parser refuses a missing,
   garbled or repeated figure and an ngspice error.
 - Every case that must fail names the message it must fail with (a `* says`
@@ -136,4 +153,3 @@ that the case names.
 ## Not run
 
 - The schematic under mismatch, other common modes, supplies and temperatures.
-- No case reaches the limit of 24 steps.
