@@ -11,7 +11,7 @@ JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp
 
-.PHONY: all deps spec tables tables-build netlist layout check-layout update-views test signoff mc clean
+.PHONY: all deps spec tables tables-build netlist layout check-layout update-views test signoff mc crossings clean
 .DELETE_ON_ERROR:
 
 all: tables layout
@@ -94,6 +94,44 @@ mc: layout
 		--command "$(MC_COMMAND)" --out build/mc/double_tail
 	gnuplot -e "data='build/mc/double_tail_vos.dat'; image='build/mc/double_tail_vos.png'; \
 		heading='double_tail vos_mv, $(MC_SAMPLES) mismatch samples at tt'" scripts/mc_histogram.gp
+
+# CROSSINGS
+# The operating range's crossings, run outside CI. signoff runs on every core it may use, so on a
+# shared machine run this under taskset. Every signoff sim empties its own run folder, so each
+# run's figures are copied to build/crossings before the next. A sim exits 1 when a row misses,
+# which the report lists, and the report fails on any point without its figures.
+CROSS := build/crossings
+CROSS_SCALES := 0.81 1.19
+CROSS_DECISION := signoff sim signoff/double_tail.toml decision --corner tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.14,1.26 --at vicm=0.5,0.7,0.9 --samples 0
+CROSS_WIRING := decision --corner tt,ss --at vicm=0.5,0.7,0.9 --samples 0
+CROSS_OFFSET := signoff sim signoff/double_tail.toml offset --corner ss,sf,fs --at temp=125 --at vdd=1.14 --at vicm=0.5,0.7,0.9 --samples 0
+CROSS_NOISE := signoff sim signoff/double_tail.toml noise --corner tt,ff --at temp=125
+CROSS_RUN = bash scripts/timed.sh "$(1)" $(1) > $(CROSS)/$(2).log 2>&1; \
+	[ $$? -le $(3) ] || { tail -n 5 $(CROSS)/$(2).log; exit 1; }; \
+	tail -n 1 $(CROSS)/$(2).log | sed 's/^/run /' >> $(CROSS)/runs.txt
+crossings: layout spec
+	rm -rf $(CROSS)
+	@mkdir -p $(CROSS)
+	{ echo "commit $$(git rev-parse --short HEAD)"; echo "changed $$(git status --porcelain | wc -l)"; } > $(CROSS)/runs.txt
+	$(call CROSS_RUN,$(CROSS_DECISION),decision,1)
+	cp build/signoff/double_tail.sim.decision/spec/values.csv $(CROSS)/decision.csv
+	$(call CROSS_RUN,signoff extract signoff/double_tail.toml,extract,0)
+	for scale in $(CROSS_SCALES); do \
+		python3 scripts/crossings.py scale $$scale build/extracted/double_tail.spice $(CROSS)/double_tail_$$scale.spice && \
+		python3 scripts/crossings.py config signoff/double_tail.toml $(CROSS)/double_tail_$$scale.spice $(CROSS)/wiring_$$scale.toml || exit 1; \
+		$(call CROSS_RUN,signoff sim $(CROSS)/wiring_$$scale.toml $(CROSS_WIRING),wiring_$$scale,1); \
+		python3 scripts/crossings.py deck build/signoff/wiring_$$scale.sim.decision/spec/decision $(CROSS)/double_tail_$$scale.spice \
+			build/extracted/double_tail.spice $$scale $(CROSS)/wiring_$${scale}_deck.csv && \
+		cp build/signoff/wiring_$$scale.sim.decision/spec/values.csv $(CROSS)/wiring_$$scale.csv || exit 1; \
+	done
+	$(call CROSS_RUN,$(CROSS_OFFSET),offset,1)
+	cp -r build/signoff/double_tail.sim.offset/spec/offset $(CROSS)/offset
+	$(call CROSS_RUN,$(CROSS_NOISE),noise,1)
+	cp build/signoff/double_tail.sim.noise/spec/values.csv $(CROSS)/noise.csv
+	for run in build/signoff/double_tail.sim.noise/spec/noise/*/; do \
+		mkdir -p $(CROSS)/noise/$$(basename $$run) && cp $$run/command.log $(CROSS)/noise/$$(basename $$run)/ || exit 1; \
+	done
+	python3 scripts/crossings.py report --crossings $(CROSS) --spec build/spec/double_tail.json --out doc/crossings.md
 
 clean:
 	rm -rf build

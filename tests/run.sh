@@ -73,6 +73,7 @@ run bench_cases bash tests/bench_cases.sh
 run kickback_cases bash tests/kickback_cases.sh
 run offset_cases bash tests/offset_cases.sh
 run mc_report python3 tests/mc_report_test.py
+run crossings python3 tests/crossings_test.py
 run noise tclsh tests/noise_test.tcl
 run clock_energy bash tests/clock_energy.sh
 
