@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in "Comparator architecture" has been read by four reviews. The
+The plan in "Comparator architecture" has been read by five reviews. The
 first is "Design review of the comparator architecture". It raised twelve
 findings (DR-01 to DR-12), and the plan now carries the fix for each. A second
 review read the plan and the specification without simulating and raised four
@@ -9,7 +9,9 @@ more cases, which we call R2-1 to R2-4. A third review, in the same document,
 read the plan as changed after the first cut and raised DR-13 to DR-17. A
 fourth review read the requirements of the compact layout and the change we
 proposed to the plan's Layout section before it was built, and raised eight
-cases, which we call R4-1 to R4-8.
+cases, which we call R4-1 to R4-8. A fifth review, the third round of
+"Design review of the comparator architecture", read the plan as changed
+after the compact cut and raised DR-18 to DR-22.
 
 This page tracks each case with its failure, its severity, the fix and what
 covers it. The first cut builds the decision bench, its cases and the sign-off
@@ -29,15 +31,16 @@ DR-02  high      later work (``hacora:model:double_tail``)
 DR-03  high      static case in ``make test``; later work
                  (``hacora:noise:static_case:output_sources``)
 DR-04  high      ``tests/noise_repeat.sh``, noise row at five corners
-DR-05  high      decision bench at the 60 crossings, run once at 5983da3;
-                 later work (``hacora:crossings:study`` and the rows
-                 of its failing points)
+DR-05  high      ``make crossings`` at c8c2d4a (decision at the 60
+                 crossings, wiring scaled at tt and ss); the rows
+                 ``hacora:crossings:*`` of its failing points
 DR-06  high      later work (``hacora:sizing``)
 DR-07  high      one CI run under ``taskset -c 0,1`` (17 min 4 s at d57a608)
 DR-08  medium    signoff's offset row at tt with 40 samples; ``make mc`` with
                  500, open for the population bound
                  (``hacora:offset:population``)
-DR-09  medium    decision bench cases, noise bench refusals
+DR-09  medium    decision bench cases (with a memory case), noise bench
+                 refusals
 DR-10  medium    open; the hand check of the clock energy term is a listed
                  miss (``clock_energy``)
 DR-11  medium    table lookups just past each grid edge; later work
@@ -47,8 +50,8 @@ R2-1   high      noise bench (``tests/noise_test.tcl``, sign-off's noise row);
                  later work (``hacora:noise:static_case:output_sources``)
 R2-2   medium    fixed, decision bench cases
 R2-3   high      probit tests with a known split (``tests/noise_test.tcl``)
-R2-4   high      decision bench at the 1.26 V crossings and noise at 125 C,
-                 run once at 5983da3; later work (``hacora:crossings:study``)
+R2-4   high      ``make crossings`` at c8c2d4a (decision at the 1.26 V
+                 crossings, noise at 125 C at tt and ff)
 DR-13  high      extracted noise corner timed, CI timed under ``taskset -c 0,1``
                  (17 min 4 s at d57a608)
 DR-14  high      ``tests/wiring_cell.tcl`` after sign-off, ``tests/wiring_test.tcl``
@@ -67,6 +70,9 @@ R4-6   medium    ``tests/layout_check_test.py`` (a finger between the dummy and
                  the pair)
 R4-7   medium    open (``hacora:leaf:latch_half``)
 R4-8   low       the floor plan note; LEF written by Magic
+DR-19  high      the reset fix, measured by ``make crossings`` at c8c2d4a
+                 (hysteresis at ss, sf and fs, 125 C, 1.14 V); later work
+                 for the reset check (``hacora:sizing``)
 =====  ========  ==============================================================
 
 First review
@@ -166,8 +172,14 @@ tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.14,1.26 --at vicm=0.5,0.7,0.9``,
 1.14 V fail at every vicm, ss and fs at 125 C and 1.14 V fail at vicm 0.5 V
 (ss also at 0.7 and 0.9 V), and fs at 125 C, 1.26 V and vicm 0.5 V is late.
 Each failing group is a row of the pending list with its figures.
-``make crossings``, which records the study and adds the wiring crossing, is
-not built and stays open as ``hacora:crossings:study``.
+
+``make crossings`` now records the study (doc/crossings.md). At c8c2d4a, on the
+cell with the reset fix (DR-19), 53 of the 60 decision points pass. ss and sf
+at -40 C and 1.14 V make no decision at vicm 0.5 and 0.9 V, and ss (vicm 0.5
+and 0.7 V) and fs (vicm 0.5 V) at 125 C and 1.14 V are late, all in the right
+sense. With the wiring scaled by 0.81 and 1.19, 11 of 12 points pass, and ss
+at 1.19 and vicm 0.5 V is late (1.778 ns). Each failing group is a row
+``hacora:crossings:...`` with its figures.
 
 DR-06 An exhaustive sizing search takes hours
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -393,8 +405,11 @@ not the slow end there, and the cold 1.14 V points fail instead
 The noise bench ran once at 125 C on the same cell (``signoff sim
 signoff/double_tail.toml noise --corner tt --at temp=125`` and the same at
 ff). It read 0.405 mV at tt and 0.427 mV at ff, within the 0.8 mV row
-(doc/noise.md). ``make crossings``, which records these runs, is not built
-and stays open as ``hacora:crossings:study``.
+(doc/noise.md).
+
+``make crossings`` at c8c2d4a, on the cell with the reset fix, passes every
+1.26 V point, fs at 125 C and vicm 0.5 V included (1.528 ns), and reads
+0.372 mV at tt and 0.413 mV at ff at 125 C.
 
 Third review
 ------------
@@ -628,3 +643,50 @@ Severity is low.
 
 Recorded. The spines and the signal ports are on metal 4, which doc/layout.md
 states and Magic's LEF carries as pins and obstruction.
+
+Fifth review
+------------
+
+After the compact cut, runs of our own showed that its floor-plan style cannot
+carry the energy row, that the cell remembers its last decision at 125 C and
+1.14 V and after large residues, and that the offset row has no margin in the
+population. The plan changed (Wiring budget, Reset and memory, Offset margin,
+the noise sources at the outputs, the full crossings). One fresh reviewer
+read the requirements and the changed plan and raised DR-18 to DR-22. DR-19
+is entered here with the reset fix. DR-18, DR-20 and DR-22 belong to the
+low-capacitance floor plan and DR-21 to the noise sources at the outputs, and
+they enter this page with that work.
+
+DR-19 A five-time-constant reset check rejects the fix that works
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A reset check that counts the precharge's time constants, g/C on fn and fp,
+and asks for five, rejects the four-finger cut that measured 0.16 to
+0.23 mV of hysteresis after 100 mV cycles, because the added fingers bring
+their own drains to fn and fp and the count stays under 4.8. The check also
+needed tables at 125 C that CI did not build, and it left out sf, the slow
+pfet corner.
+
+Severity is high, because the sizing would reject the cells that meet the
+target.
+
+Partly fixed. The reset is mended and measured, so the threshold has a cell to
+be calibrated on. With the offset bench's large cycles at 300 mV, four fingers
+a side still left 0.396 mV at ss and 0.366 mV at fs (125 C, 1.14 V, vicm
+0.5 V) on the extracted netlist with devices added, so the cell has six a side
+("double_tail first-cut sizing", Reset). The check's threshold, sf beside ss
+and fs, and the tables at 125 C come with the sizing (``hacora:sizing``).
+
+Covered by ``make crossings`` at c8c2d4a, whose offset bench with no mismatch
+read the hysteresis that the check will be calibrated on:
+
+=====  ==========  ==========  ==========
+vicm   ss          sf          fs
+=====  ==========  ==========  ==========
+0.5 V  0.073 mV    0.015 mV    0.117 mV
+0.7 V  0.059 mV    0.029 mV    0.029 mV
+0.9 V  0.073 mV    0.029 mV    0.044 mV
+=====  ==========  ==========  ==========
+
+All at 125 C and 1.14 V, against the cell's target of 0.25 mV. The same cell
+read at most 0.015 mV at the five corners at 27 C and 1.2 V (doc/offset.md).

@@ -10,7 +10,7 @@ the design file's (designs/double_tail.tcl).
 | nfet_first | 16 of 1 um | Mx, nfet tail, qn and qp reset, clock inverter nfets |
 | nfet_latch | 12 of 1 um | MR and the latch nfets |
 | pfet_latch | 18 of 2 um | latch pfets and the second-stage tail |
-| pfet_clock | 10 of 1 um | fn and fp precharge, clock inverter pfets |
+| pfet_clock | 18 of 1 um | fn and fp precharge (six a side), clock inverter pfets |
 | pfet_tail | 14 of 1 um | pfet tail |
 | pfet_input_1, pfet_input_2 | 10 of 2 um each | pfet input pair, as the nfet pair |
 
@@ -83,6 +83,14 @@ floor plan changed, at 27 C and vicm 0.7 V unless stated.
 | noise, worst corner (fs) | 0.757 mV | 0.748 mV |
 | offset, 40 samples at tt | 5.34 mV | 4.82 mV |
 | offset with no mismatch at tt | -0.227 mV | -0.146 mV |
+
+The pfet_clock row grew from 10 to 18 fingers with the reset fix (six
+precharge fingers a side, commit bb16fe0) and stays within the widest row, so
+the outline and the area are unchanged. In the sign-off run of `make test` at
+bb16fe0 the energy at tt is 861 fJ, the decisions at 1 mV take 1.183, 1.419,
+0.988, 1.191 and 1.222 ns at tt, ss, ff, sf and fs, and the common-mode points
+missed are ss at 0.5 V (1.669 ns) and 0.6 V (1.685 ns). The sizing note
+("double_tail first-cut sizing", Reset) has the rest.
 
 The input pairs have eight fingers on each side here against six in the first
 cut. With six, the same floor plan gave 801 fJ and an offset of 6.35 mV over

@@ -97,31 +97,33 @@ of sign-off's tt run and expects the same sigma_mv.
 
 ## Figures
 
-From the sign-off run of `make test` at commit 5983da3 (the compact floor
-plan), vicm 0.7 V, 27 C:
+From the sign-off run of `make test` at commit bb16fe0 (the compact floor
+plan with six precharge fingers a side), vicm 0.7 V, 27 C:
 
 | corner | sigma_mv | mean_mv | hysteresis_mv | predicted by the static case | late cycles |
 |---|---|---|---|---|---|
-| tt | 0.308 | -0.138 | 0.041 | 0.303 | 0 |
-| ss | 0.341 | -0.172 | 0.047 | 0.292 | 41 |
-| ff | 0.286 | -0.121 | -0.001 | 0.327 | 0 |
-| sf | 0.277 | -0.131 | 0.028 | 0.227 | 4 |
-| fs | 0.748 | -0.164 | 0.003 | 0.808 | 1 |
+| tt | 0.278 | -0.079 | -0.092 | 0.288 | 3 |
+| ss | 0.309 | -0.097 | -0.075 | 0.279 | 44 |
+| ff | 0.275 | -0.060 | -0.039 | 0.310 | 0 |
+| sf | 0.274 | -0.113 | 0.005 | 0.212 | 9 |
+| fs | 0.674 | -0.067 | -0.070 | 0.781 | 0 |
 
 Every corner meets the specification's 0.8 mV. The stretch row's 0.5 mV is
-missed at fs. At fs the second stage and latch dominate (13.7 of 15.0 nV/rtHz
-at the input, and 0.40 mV of reset noise from each output), because the slow
-nfet MR gives little second-stage gain against the fast pfet latch's current.
+missed at fs. At fs the second stage and latch dominate, because the slow
+nfet MR gives little second-stage gain against the fast pfet latch's current
+(at 5983da3, 13.7 of 15.0 nV/rtHz at the input, and 0.40 mV of reset noise
+from each output). Before the reset fix, at 5983da3, the same run read 0.308,
+0.341, 0.286, 0.277 and 0.748 mV.
 
-At 125 C, from `signoff sim signoff/double_tail.toml noise --corner tt --at
-temp=125` and the same at ff on the extracted cell of 5983da3: tt reads
-0.405 mV (mean -0.159 mV, hysteresis 0.073 mV, predicted 0.466 mV) and ff
-0.427 mV (mean -0.142 mV, hysteresis 0.061 mV, predicted 0.522 mV).
+At 125 C, from `make crossings` at c8c2d4a (doc/crossings.md), tt reads
+0.372 mV (mean -0.083 mV, hysteresis -0.060 mV, predicted 0.442 mV) and ff
+0.413 mV (mean -0.077 mV, hysteresis -0.044 mV, predicted 0.489 mV).
 
 One extracted corner takes about three minutes of wall time on one core. The
-two runs at 125 C above took 196 s (tt) and 171 s (ff), each one process
-under `taskset` on three cores beside other runs of our own on an eight-core
-machine.
+two runs at 125 C at 5983da3 took 196 s (tt) and 171 s (ff), each one
+process under `taskset` on three cores beside other runs of our own on an
+eight-core machine, and the pair took 208 s of wall time in `make crossings`
+at c8c2d4a.
 
 ## Approximations
 

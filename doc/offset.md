@@ -66,45 +66,52 @@ vdd/2 rule).
 
 ## Results
 
-On the extracted cell of commit 5983da3 (the compact floor plan, eight input
-fingers a side), vicm 0.7 V, 27 C.
+On the extracted cell of commit bb16fe0 (the compact floor plan, eight input
+fingers and six precharge fingers a side), vicm 0.7 V, 27 C, with the bench's
+300 mV large cycles.
 
 With no mismatch, from `signoff sim signoff/double_tail.toml offset --corner
-CORNER --samples 0`, with the bench's 100 mV large cycles:
+tt,ss,ff,sf,fs --samples 0`:
 
 | corner | vos_mv | hysteresis_mv |
 |---|---|---|
-| tt | -0.146 | 0.190 |
-| ss | -0.154 | 0.557 |
-| ff | -0.125 | 0.088 |
-| sf | -0.146 | 0.366 |
-| fs | -0.176 | 0.190 |
+| tt | -0.081 | 0 |
+| ss | -0.095 | 0 |
+| ff | -0.066 | 0 |
+| sf | -0.088 | 0.015 |
+| fs | -0.095 | 0 |
 
-The hysteresis misses the cell's own target of 0.25 mV ("Comparator
-architecture", Reset and memory) at ss and sf even after 100 mV cycles, where
-the plan asks for 300 mV. It is listed in the pending list.
+A hysteresis of 0 or 0.015 mV is one step of the search's last bracket. Before
+the reset fix, with two precharge fingers a side, the same run read 0.659,
+1.655, 0.278, 1.040 and 0.557 mV of hysteresis at 50836a6, and at 5983da3 with
+100 mV large cycles 0.190, 0.557, 0.088, 0.366 and 0.190 mV. The cell's own target is 0.25 mV
+("Comparator architecture", Reset and memory). At the hot low-supply crossings
+the hysteresis is at most 0.117 mV (fs at vicm 0.5 V, doc/crossings.md).
 
-The offset row, 40 samples at tt, read a sigma of 4.818 mV in the sign-off run
-of `make test` at the same commit, which meets the specification's 6 mV.
+The offset row, 40 samples at tt, read a sigma of 4.378 mV in the sign-off run
+of `make test` at bb16fe0, which meets the specification's 6 mV. Over those 40
+samples the hysteresis averaged 0.007 mV and was at most 0.103 mV. At 5983da3,
+with two precharge fingers a side and 100 mV large cycles, the row read
+4.818 mV.
 
 `make mc` runs `signoff sim signoff/double_tail.toml offset --samples 500` and
 reads every sample's log with scripts/mc_report.py into build/mc/double_tail.md
-and the histogram build/mc/double_tail_vos.png. Its run at 5983da3 (1475 s of
-wall time on three cores, 4400 processor seconds) gave:
+and the histogram build/mc/double_tail_vos.png. Its run at c8c2d4a (the cell
+of bb16fe0, 715 s of wall time on seven cores, 4944 processor seconds) gave:
 
-- a mean of 0.089 mV and a sigma of 5.568 mV, with a 95% confidence interval of
-  5.243 to 5.936 mV (chi-square, 499 degrees of freedom);
-- one sample outside 3 sigma about the mean (sample 299 at -17.04 mV, -3.08
-  sigma), where a normal spread would put about 1.4;
-- hysteresis of 0.192 mV on average (0.176 to 0.220 mV);
-- brackets of at most 20 uV.
+- a mean of 0.176 mV and a sigma of 4.995 mV, with a 95% confidence interval of
+  4.704 to 5.326 mV (chi-square, 499 degrees of freedom);
+- no sample outside 3 sigma about the mean;
+- hysteresis of 0.002 mV on average (-0.117 to 0.103 mV);
+- brackets of at most 14.6 uV.
 
 The sigma meets the specification's 6 mV, but the upper end of its interval
 is above the 5.0 mV that the plan asks of the population ("Comparator
 architecture", Offset and kickback), which is listed in the pending list. The
-40-sample figure of CI (4.82 mV) reads well under the population's. One sample
-costs about 8.8 processor seconds, so the row's 40 samples take about
-5.9 core-minutes.
+run at 5983da3, before the reset fix and with 100 mV large cycles, read
+5.568 mV (5.243 to 5.936 mV), with 0.192 mV of hysteresis on average. One
+sample costs about 9.9 processor seconds, so the row's 40 samples take about
+6.6 core-minutes.
 
 ## Tests
 

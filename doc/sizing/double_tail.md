@@ -1,7 +1,7 @@
 # double_tail first-cut sizing
 
-This is a first cut. The finger counts in designs/double_tail.tcl were set by
-hand estimates and a handful of schematic runs, and Hacora's sizing will
+This is a first cut. The finger counts in designs/double_tail.tcl come from
+first-order estimates and a handful of schematic runs, and Hacora's sizing will
 replace them once the tables and the model exist. The cut meets the decision
 time at every corner after extraction, but it misses the common-mode, energy
 and area rows, as listed below.
@@ -12,7 +12,8 @@ The cell is a double tail with a complementary first stage.
 
 - An nfet pair (gates inp and inn) discharges fn and fp from vdd through the
   nfet tail, which is on while clk is high. Pfet switches on clk precharge fn
-  and fp during reset.
+  and fp during reset, six fingers a side so that no decision depends on the
+  one before it (see Reset).
 - A pfet pair (gates inp and inn) charges qp and qn from ground through the
   pfet tail, which is on while clkb is low. Nfet switches on clkb discharge qp
   and qn during reset.
@@ -38,7 +39,7 @@ at L = 0.35 um.
 | pfet input pair, each side | inp, inn | 8 x 2 um | 16 um |
 | nfet tail | clk | 2 x 1 um | 2 um |
 | pfet tail | clkb | 14 x 1 um | 14 um |
-| fn, fp precharge, each | clk | 2 x 1 um | 2 um |
+| fn, fp precharge, each | clk | 6 x 1 um | 6 um |
 | qn, qp reset, each | clkb | 2 x 1 um | 2 um |
 | Mx, each | qn, qp | 2 x 1 um | 2 um |
 | MR, each | fn, fp | 2 x 1 um | 2 um |
@@ -48,7 +49,7 @@ at L = 0.35 um.
 | clock inverter | clk | 6 x 1 um nfet, 6 x 1 um pfet | 6 um each |
 | dummies | rail | one 2 um finger at each end of the four input rows | |
 
-## Hand estimates
+## First-order estimates
 
 **Input pairs.** The exploratory mismatch run in "Comparator architecture"
 (Budgets) gave 6.8 mV for a 4 um by 0.35 um nfet pair, a Pelgrom coefficient
@@ -100,26 +101,28 @@ which the extracted runs below confirm:
 
 ## Results
 
-Figures from `signoff run signoff/double_tail.toml` on the extracted layout of
-the compact floor plan (doc/layout.md), 1 mV input, 250 MHz, 10 fF per output.
-The first cut's figures, with six input fingers per side and the first
-tiler, are in the second table.
+Figures from the sign-off run of `make test` at commit bb16fe0, on the
+extracted layout of the compact floor plan (doc/layout.md) with the reset fix,
+1 mV input, 250 MHz, 10 fF per output. The earlier cuts' figures are in the
+second table.
 
 | corner | delay at vicm 0.7 V | correct at vicm 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V |
 |---|---|---|
-| tt | 1.13 ns | all five |
-| ss | 1.41 ns | 0.5 V late (1.69 ns), 0.6 V late (1.66 ns), others correct |
-| ff | 0.94 ns | all five |
-| sf | 1.17 ns | all five |
-| fs | 1.18 ns | all five |
+| tt | 1.18 ns | all five |
+| ss | 1.42 ns | 0.5 V late (1.67 ns), 0.6 V late (1.68 ns), others correct |
+| ff | 0.99 ns | all five |
+| sf | 1.19 ns | all five |
+| fs | 1.22 ns | all five |
 
-| row | first cut | compact floor plan | specification | status |
-|---|---|---|---|---|
-| decision_time | 1.54 ns (ss) | 1.41 ns (ss) | at most 1.6 ns | met |
-| common_mode | 3 of 25 points miss | 2 of 25 points miss | all correct | pending |
-| energy | 889 fJ (tt) | 767 fJ (tt) | at most 400 fJ | pending |
-| area | 1520 um2 | 866.5 um2 (14.68 by 57.79 um and implants) | at most 900 um2 | met |
-| offset | 5.34 mV | 4.82 mV | at most 6 mV | met |
+| row | first cut | compact floor plan | with the reset fix | specification | status |
+|---|---|---|---|---|---|
+| decision_time | 1.54 ns (ss) | 1.41 ns (ss) | 1.42 ns (ss) | at most 1.6 ns | met |
+| common_mode | 3 of 25 points miss | 2 of 25 points miss | 2 of 25 points miss | all correct | pending |
+| energy | 889 fJ (tt) | 767 fJ (tt) | 861 fJ (tt) | at most 400 fJ | pending |
+| area | 1520 um2 | 866.5 um2 | 866.5 um2 (14.68 by 57.79 um and implants) | at most 900 um2 | met |
+| offset | 5.34 mV | 4.82 mV | 4.38 mV | at most 6 mV | met |
+
+The compact floor plan's figures are from the same run at 5983da3.
 
 The input pairs went from six to eight fingers per side with the compact
 floor plan. With six, that floor plan read 6.35 mV over the 40 samples,
@@ -136,24 +139,70 @@ the sizing has to shorten at the weak-pfet corners.
 
 `double_tail.wiring_fF` is the sum, over the eleven switched nets (clk, clkb,
 fn, fp, qn, qp, outn, outp, tn, tp, t2), of every capacitor on the net in the
-extracted netlist. It is 208.4 fF on the compact floor plan, from the sign-off
-run above, against 255.7 fF on the first cut. The floor plan's own estimate
+extracted netlist. It is 208.4 fF on the compact floor plan at 5983da3 and
+214.4 fF with the reset fix at bb16fe0, against 255.7 fF on the first cut. The floor plan's own estimate
 (build/layout/double_tail.wiring, doc/wiring.md) is in the third column and is
 what the model and the sizing read.
 
-| net | first cut | compact, extracted | compact, estimate |
-|---|---|---|---|
-| clk | 19.5 fF | 16.7 fF | 16.0 fF |
-| clkb | 44.8 fF | 27.5 fF | 26.0 fF |
-| fn, fp | 21.9, 21.8 fF | 16.7, 16.7 fF | 16.3, 16.3 fF |
-| qn, qp | 18.5, 18.4 fF | 16.5, 16.5 fF | 16.1, 16.1 fF |
-| outn, outp | 22.8, 22.7 fF | 17.8, 17.8 fF | 16.7, 16.7 fF |
-| tn | 29.5 fF | 24.0 fF | 23.4 fF |
-| tp | 25.9 fF | 24.9 fF | 23.8 fF |
-| t2 | 10.0 fF | 13.3 fF | 12.6 fF |
-| inp, inn | 23.9, 24.1 fF | 24.4, 24.4 fF | 22.7, 22.7 fF |
+| net | first cut | compact, extracted | compact, estimate | reset fix, extracted | reset fix, estimate |
+|---|---|---|---|---|---|
+| clk | 19.5 fF | 16.7 fF | 16.0 fF | 19.5 fF | 18.4 fF |
+| clkb | 44.8 fF | 27.5 fF | 26.0 fF | 27.4 fF | 25.8 fF |
+| fn, fp | 21.9, 21.8 fF | 16.7, 16.7 fF | 16.3, 16.3 fF | 18.1, 18.1 fF | 17.6, 17.6 fF |
+| qn, qp | 18.5, 18.4 fF | 16.5, 16.5 fF | 16.1, 16.1 fF | 16.5, 16.5 fF | 16.0, 16.0 fF |
+| outn, outp | 22.8, 22.7 fF | 17.8, 17.8 fF | 16.7, 16.7 fF | 18.0, 18.0 fF | 16.9, 16.9 fF |
+| tn | 29.5 fF | 24.0 fF | 23.4 fF | 24.0 fF | 23.4 fF |
+| tp | 25.9 fF | 24.9 fF | 23.8 fF | 25.1 fF | 24.0 fF |
+| t2 | 10.0 fF | 13.3 fF | 12.6 fF | 13.3 fF | 12.6 fF |
+| inp, inn | 23.9, 24.1 fF | 24.4, 24.4 fF | 22.7, 22.7 fF | 24.4, 24.4 fF | 22.7, 22.7 fF |
 
-tn, tp and the input nets carry the two extra input fingers on each side.
+tn, tp and the input nets carry the two extra input fingers on each side. The
+reset fix adds four precharge drains to each of fn and fp and eight gates to
+clk.
+
+## Reset
+
+The compact cut remembered its last decision. At 125 C and 1.14 V clkb rises
+slowly, so the latch tail stays on into reset and MR starts to pull the high
+output down only about 0.5 ns after the falling edge. The difference between
+fn and fp built meanwhile, and the one that the input step couples onto them
+through the nfet pair, then decays only through the precharge. With two 1 um
+precharge fingers a side, the offset bench with 300 mV large cycles read up to
+9.95 mV of hysteresis there (ss, vicm 0.9 V), and 1.655 mV at ss at 27 C.
+
+We tried each change below on the extracted netlist of the compact cut, with
+devices added and no wiring of their own, at ss, sf and fs, 125 C, 1.14 V and
+vicm 0.5, 0.7 and 0.9 V, with 300 mV large cycles and no mismatch. These runs
+were exploratory and are not part of the repository.
+
+| change | worst hysteresis | where | energy at tt |
+|---|---|---|---|
+| none | 9.95 mV | ss, vicm 0.9 V | 767 fJ |
+| precharge 4 fingers a side | 0.396 mV | ss, vicm 0.5 V | 807 fJ |
+| precharge 5 fingers a side | 0.176 mV | fs, vicm 0.5 V | 824 fJ |
+| precharge 6 fingers a side | 0.117 mV | fs, vicm 0.5 V | 842 fJ |
+| precharge 4 a side and a pfet on clk from fn to fp | 0.161 mV | fs, vicm 0.5 V | 824 fJ |
+| precharge 4 a side and an nfet on clkb from qn to qp | 0.352 mV | ss, vicm 0.5 and 0.9 V | not run |
+| precharge 4 a side and 4 qn and qp reset fingers each | 0.352 mV | ss, vicm 0.5 V | not run |
+| precharge 4 a side and 4 more clock inverter pfets | 0.396 mV | ss, vicm 0.5 V | not run |
+
+Only the precharge on fn and fp acts. A faster clkb and a stronger reset of qn
+and qp leave the four-finger figure as it was. The cell now has six fingers a
+side, the only change that keeps a margin of more than half the 0.25 mV
+target. Five fingers, or four with a pfet between fn and fp, would cost 18 fJ
+less, but the pfet would bring fn and fp to the middle of their row beside
+the clock inverter, and five leave 30% of margin before the new wiring.
+
+Drawn and extracted (bb16fe0), the six fingers read at most 0.117 mV at the hot
+low-supply crossings (make crossings at c8c2d4a, doc/crossings.md) and at most
+0.015 mV at the five corners at 27 C (doc/offset.md). The offset bench was
+also run once with no mismatch at all 60 crossings of process, temperature,
+supply and vicm on the same cell (`signoff sim signoff/double_tail.toml offset
+--corner tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.14,1.26 --at
+vicm=0.5,0.7,0.9 --at large=300m --samples 0`), and read at most 0.117 mV. The
+energy at tt rose from 767 to 861 fJ. The devices alone accounted for 75 fJ in
+the runs above, and the drawn cell adds 1.4 fF of wiring to each of fn and fp
+and 2.8 fF to clk.
 
 ## Variants tried after extraction
 
@@ -184,3 +233,6 @@ near 1 mV, as large as the test input. The wider pfet pair missed at vicm
 - Bring the clock network down. clkb is still the largest switched node.
 - Fewer fingers on the second stage and the tails, which is where most of the
   energy now is.
+- Keep the precharge strong enough against fn and fp at ss, sf and fs, 125 C
+  and 1.14 V, where the six fingers a side leave at most 0.117 mV of
+  hysteresis.
