@@ -270,8 +270,12 @@ rising edges.
 The decision bench counts the clock charge on rising edges. The hand check of
 the clock energy term against the bench figure misses its 10% band (80.8 fJ
 from the full oxide and overlap capacitance against 57.3 fJ from the bench at
-tt) and is a listed miss (``clock_energy`` in tests/misses), so the case stays
-open.
+tt on the compact cut, and 114.2 against 81.2 fJ with the reset fix's eight
+more precharge gates at bb16fe0) and is a listed miss (``clock_energy`` in
+tests/misses), so the case stays open. Up to ea6c0a7 the check stopped earlier
+than the miss said, on the error lines of the decision bench's drop measures,
+which fail in every good run. It now lets through only the measures that the
+decision bench's may_fail lists, and reaches the comparison.
 
 DR-11 The tables stopped short of the switches' source voltage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

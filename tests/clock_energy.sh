@@ -77,7 +77,17 @@ mkdir -p "$work"
 } > "$work/run.sp"
 cp "$root/benches/spiceinit" "$work/.spiceinit"
 (cd "$work" && ngspice -b run.sp > run.log 2>&1) || fail "ngspice failed, see $work/run.log"
-grep -i 'error\|failed' "$work/run.log" && fail "ngspice reported an error, see $work/run.log"
+
+# The bench leaves the measures that signoff's may_fail lists failed in a good run (a cycle that
+# never falls back through vdd/2), so only their own lines are let through.
+may_fail=$(python3 -c 'import sys, tomllib
+benches = [bench for bench in tomllib.load(open(sys.argv[1], "rb"))["bench"] if bench["name"] == "decision"]
+print("|".join(benches[0]["may_fail"]) if len(benches) == 1 and benches[0].get("may_fail") else "")' \
+    "$root/signoff/double_tail.toml") || fail "may_fail of the decision bench not read"
+[ -n "$may_fail" ] || fail "no may_fail list for the decision bench in signoff/double_tail.toml"
+unexpected=$(grep -i 'error\|failed' "$work/run.log" |
+    grep -Ev "^Error: measure +($may_fail) +when\(WHEN\) : out of interval$|^ meas tran ($may_fail) when .* failed!$")
+[ -z "$unexpected" ] || { echo "$unexpected"; fail "ngspice reported an error, see $work/run.log"; }
 [ "$(grep -c '^clock_fj = ' "$work/run.log")" -eq 1 ] || fail "clock_fj not printed once"
 bench_fj=$(sed -n 's/^clock_fj = //p' "$work/run.log")
 [[ $bench_fj =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] || fail "clock_fj is not a number: $bench_fj"
