@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from run_log import RunLogError, read_figures
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40.0, 125.0)
 SUPPLIES = (1.14, 1.26)
@@ -153,22 +155,6 @@ def parse_folder(name, location):
     return words[0], dict(zip(words[1::2], words[2::2]))
 
 
-def read_log(path, figures):
-    lines = read_text(path).splitlines()
-    if not lines:
-        raise CrossingError(f"{path} is empty")
-    for line in lines:
-        if re.search(r"error|failed", line, re.IGNORECASE):
-            raise CrossingError(f"{path}: the run reported: {line.strip()}")
-    values = {}
-    for name in figures:
-        found = [line[len(name) + 3:].strip() for line in lines if line.startswith(name + " = ")]
-        if len(found) > 1:
-            raise CrossingError(f"{path}: {name} printed {len(found)} times")
-        values[name] = number(found[0], f"{path}: {name}") if found else None
-    return values
-
-
 def read_logs(folder, log, figures, fields, ignored):
     if not folder.is_dir():
         raise CrossingError(f"missing {folder}")
@@ -176,7 +162,7 @@ def read_logs(folder, log, figures, fields, ignored):
     for entry in sorted(folder.iterdir()):
         process, parameters = parse_folder(entry.name, folder)
         key = point_key(process, parameters, fields, ignored, f"{folder}/{entry.name}")
-        points[key] = read_log(entry / log, figures)
+        points[key] = read_figures(entry / log, figures, required=False)
     return points
 
 
@@ -608,7 +594,7 @@ def main():
             study = read_study(options.crossings, options.spec)
             for line in write_report(study, options.out, options.crossings):
                 print(line)
-    except (CrossingError, OSError) as problem:
+    except (CrossingError, RunLogError, OSError) as problem:
         print(f"crossings: {problem}", file=sys.stderr)
         return 1
     return 0

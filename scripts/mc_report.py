@@ -6,8 +6,9 @@ import statistics
 import sys
 from pathlib import Path
 
+from run_log import RunLogError, read_figures
+
 FIGURES = ("vos_mv", "hysteresis_mv", "bracket_uv")
-NUMBER = re.compile(r"[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?")
 FOLDER = re.compile(r"(.+)_sample_([0-9]+)")
 
 
@@ -60,25 +61,6 @@ def chi_square_quantile(probability, freedom):
     return (low + high) / 2
 
 
-# RUN LOGS
-def read_figures(log):
-    if not log.is_file():
-        raise ReportError(f"missing {log}")
-    lines = log.read_text(errors="replace").splitlines()
-    for line in lines:
-        if re.search(r"error|failed", line, re.IGNORECASE):
-            raise ReportError(f"{log}: ngspice reported: {line.strip()}")
-    values = {}
-    for name in FIGURES:
-        found = [line[len(name) + 3:].strip() for line in lines if line.startswith(name + " = ")]
-        if len(found) != 1:
-            raise ReportError(f"{log}: {name} printed {len(found)} times")
-        if not NUMBER.fullmatch(found[0]):
-            raise ReportError(f"{log}: {name} is not a number: {found[0]}")
-        values[name] = float(found[0])
-    return values
-
-
 def read_samples(runs, asked, corner):
     if not runs.is_dir():
         raise ReportError(f"missing {runs}")
@@ -98,7 +80,7 @@ def read_samples(runs, asked, corner):
         raise ReportError(f"{len(numbers)} samples, fewer than the {asked} asked")
     if sorted(numbers) != list(range(1, asked + 1)):
         raise ReportError(f"samples {min(numbers)} to {max(numbers)}, {len(numbers)} in all, where 1 to {asked} were asked")
-    return {number: read_figures(numbers[number] / "run.log") for number in sorted(numbers)}
+    return {number: read_figures(numbers[number] / "run.log", FIGURES) for number in sorted(numbers)}
 
 
 # REPORT
@@ -179,7 +161,7 @@ def main():
         samples = read_samples(options.runs, options.samples, options.corner)
         result = summary(samples)
         write_report(options.out, result, samples, options.command, options.runs)
-    except (ReportError, OSError) as problem:
+    except (ReportError, RunLogError, OSError) as problem:
         print(f"mc_report: {problem}", file=sys.stderr)
         return 1
     for key, value in result.items():

@@ -21,6 +21,7 @@ LOGS = {"offset": "run.log", "noise": "command.log"}
 # The script runs in this process, which keeps some eighty runs to a few seconds. No bytecode is
 # written, so that the test leaves no cache in scripts/.
 sys.dont_write_bytecode = True
+sys.path.insert(0, str(script.parent))
 loader = importlib.util.spec_from_file_location("crossings", script)
 crossings = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(crossings)
