@@ -11,7 +11,7 @@ JOBS := $(shell nproc)
 LEAVES := $(wildcard cells/*.mag)
 DEPS := build/deps.stamp
 
-.PHONY: all deps spec tables tables-build netlist layout check-layout update-views test signoff mc crossings clean
+.PHONY: all deps spec tables tables-build netlist layout check-layout noise-static update-views test signoff mc crossings clean
 .DELETE_ON_ERROR:
 
 all: tables layout
@@ -65,6 +65,11 @@ build/layout/%.mag build/gds/%.gds build/lef/%.lef: designs/%.tcl $(LEAVES) $(HA
 # The substrate ring, the input rows of the design and their end dummies, read from the GDS.
 check-layout: build/gds/double_tail.gds
 	$(PYTHON_EXE) scripts/check_layout.py gds build/gds/double_tail.gds --cell double_tail --design designs/double_tail.tcl
+
+# NOISE STATIC CHECKS
+# The noise bench's sources against .noise, on the schematic at tt.
+noise-static: build/netlist/double_tail.spice build/spec/double_tail.json
+	tclsh bin/hacora static double_tail build/noise_static
 
 # VIEWS
 update-views: layout

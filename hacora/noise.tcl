@@ -2,210 +2,14 @@ namespace eval hacora::noise {
     variable boltzmann 1.380649e-23
     variable step 137e-12           ;# trrandom hold time, off the 50 ps clock grid
     variable low_frequency 1e6      ;# lower end of every noise integration
-    variable level_count 15
-    variable level_span 2.5         ;# levels cover plus and minus this many predicted sigmas
     variable repeats 61             ;# cycles per level, so 915 counted decisions
-    variable least_decisions 900
     variable sequence_seed 7
-    variable static_steps 4000      ;# trrandom steps in the static transient
-    variable output_hold 0.1        ;# held output level of the static case, in vdd
+    variable charge_seed 11         ;# output reset charges
+    variable static_steps 4000      ;# trrandom steps in each static transient
+    variable output_hold 0.1        ;# held output level of the first static point, in vdd
     variable first_stage {fn fp qn qp}
     variable outputs {outp outn}
-}
-
-# NUMBERS
-proc hacora::noise::erfc {x} {
-    # Chebyshev fit with fractional error below 1.2e-7 everywhere.
-    set z [expr {abs($x)}]
-    set t [expr {1.0 / (1.0 + 0.5 * $z)}]
-    set r [expr {$t * exp(-$z * $z - 1.26551223 + $t * (1.00002368 + $t * (0.37409196 + $t * (0.09678418
-        + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398 + $t * (1.48851587
-        + $t * (-0.82215223 + $t * 0.17087277)))))))))}]
-    return [expr {$x >= 0 ? $r : 2.0 - $r}]
-}
-
-proc hacora::noise::lower_tail {z} {
-    return [expr {0.5 * [erfc [expr {-$z / sqrt(2.0)}]]}]
-}
-
-proc hacora::noise::upper_tail {z} {
-    return [expr {0.5 * [erfc [expr {$z / sqrt(2.0)}]]}]
-}
-
-proc hacora::noise::density {z} {
-    return [expr {exp(-0.5 * $z * $z) / sqrt(2.0 * acos(-1))}]
-}
-
-proc hacora::noise::solve3 {matrix vector} {
-    set m [lmap row $matrix value $vector {concat $row $value}]
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
-            if {abs([lindex $m $row $column]) > abs([lindex $m $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $m $pivot $column]) < 1e-300} {
-            error "hacora: singular information matrix in the probit fit"
-        }
-        set swap [lindex $m $column]
-        lset m $column [lindex $m $pivot]
-        lset m $pivot $swap
-        for {set row 0} {$row < 3} {incr row} {
-            if {$row == $column} continue
-            set factor [expr {[lindex $m $row $column] / [lindex $m $column $column]}]
-            for {set k $column} {$k < 4} {incr k} {
-                lset m $row $k [expr {[lindex $m $row $k] - $factor * [lindex $m $column $k]}]
-            }
-        }
-    }
-    return [lmap row $m k {0 1 2} {expr {[lindex $row 3] / [lindex $row $k]}}]
-}
-
-# COUNTS
-# One line per level and history: level in mV, the decision before (1 high,
-# 0 low), the high decisions and all decisions at that level.
-proc hacora::noise::read_counts {path} {
-    set text [hacora::read_text $path "no count file $path"]
-    set counts {}
-    set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
-        if {![regexp "^\\s*($number)\\s+(\[01\])\\s+(\[0-9\]+)\\s+(\[0-9\]+)\\s*\$" $line -> level - - after high total]} {
-            error "hacora: unparsed line $line_number in $path: '$line'"
-        }
-        if {$high > $total || $total == 0} {
-            error "hacora: line $line_number in $path counts $high high of $total"
-        }
-        lappend counts [list $level $after $high $total]
-    }
-    return $counts
-}
-
-proc hacora::noise::write_counts {path counts} {
-    set channel [open $path w]
-    puts $channel "# level_mv after_high high total"
-    foreach entry $counts {
-        puts $channel [join $entry " "]
-    }
-    close $channel
-}
-
-# Counts from a list of levels and the decisions made there. The first
-# decision has no decision before it and is not counted.
-proc hacora::noise::tally {levels decisions} {
-    if {[llength $levels] != [llength $decisions]} {
-        error "hacora: [llength $levels] levels for [llength $decisions] decisions"
-    }
-    set table [dict create]
-    set before [lindex $decisions 0]
-    foreach level [lrange $levels 1 end] decision [lrange $decisions 1 end] {
-        set key [list $level $before]
-        dict incr table "$key high" $decision
-        dict incr table "$key total"
-        set before $decision
-    }
-    set counts {}
-    foreach key [lsort -unique [lmap name [dict keys $table] {lrange $name 0 1}]] {
-        lassign $key level after
-        lappend counts [list $level $after [dict get $table "$key high"] [dict get $table "$key total"]]
-    }
-    return [lsort -real -index 0 $counts]
-}
-
-proc hacora::noise::counted {counts} {
-    variable least_decisions
-    set counted 0
-    foreach entry $counts {
-        incr counted [lindex $entry 3]
-    }
-    if {$counted < $least_decisions} {
-        error "hacora: $counted counted decisions, fewer than $least_decisions"
-    }
-    return $counted
-}
-
-# PROBIT FIT
-# One sigma and two means, the switching points after a high and after a low
-# decision, fitted by Fisher scoring on P(high) = Phi((level - mean) / sigma).
-proc hacora::noise::fit {counts {limit 100}} {
-    set levels [lsort -unique -real [lmap entry $counts {lindex $entry 0}]]
-    if {[llength $levels] < 5} {
-        error "hacora: the probit fit needs at least 5 levels, got [llength $levels]"
-    }
-    foreach after {0 1} {
-        set high 0
-        set total 0
-        foreach entry $counts {
-            if {[lindex $entry 1] == $after} {
-                incr high [lindex $entry 2]
-                incr total [lindex $entry 3]
-            }
-        }
-        set name [expr {$after ? "a high" : "a low"}]
-        if {$total == 0} {
-            error "hacora: no decision follows $name decision"
-        }
-        if {$high == 0 || $high == $total} {
-            error "hacora: every decision after $name decision is [expr {$high ? "high" : "low"}]"
-        }
-    }
-
-    set span [expr {[lindex $levels end] - [lindex $levels 0]}]
-    set theta [list [expr {4.0 / $span}] 0.0 0.0]
-    for {set iteration 1} {$iteration <= $limit} {incr iteration} {
-        lassign $theta a b_high b_low
-        set score {0.0 0.0 0.0}
-        set information {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
-        foreach entry $counts {
-            lassign $entry level after high total
-            set eta [expr {$a * $level + ($after ? $b_high : $b_low)}]
-            set p [lower_tail $eta]
-            set q [upper_tail $eta]
-            set phi [density $eta]
-            if {$p * $q <= 0.0} continue
-            set s [expr {($high - $total * $p) * $phi / ($p * $q)}]
-            set w [expr {$total * $phi * $phi / ($p * $q)}]
-            set z [list $level [expr {$after ? 1.0 : 0.0}] [expr {$after ? 0.0 : 1.0}]]
-            for {set i 0} {$i < 3} {incr i} {
-                lset score $i [expr {[lindex $score $i] + $s * [lindex $z $i]}]
-                for {set j 0} {$j < 3} {incr j} {
-                    lset information $i $j [expr {[lindex $information $i $j] + $w * [lindex $z $i] * [lindex $z $j]}]
-                }
-            }
-        }
-        if {[catch {solve3 $information $score} delta]} {
-            error "hacora: the probit fit does not converge ($delta)"
-        }
-        set theta [lmap value $theta change $delta {expr {$value + $change}}]
-        if {[lindex $theta 0] <= 0.0} {
-            error "hacora: the probit fit does not converge (slope turned negative at iteration $iteration)"
-        }
-        if {[lindex $theta 0] * $span > 1e4} {
-            error "hacora: the probit fit does not converge (the curve is a step between two levels)"
-        }
-        set largest 0.0
-        foreach change $delta value $theta {
-            set largest [expr {max($largest, abs($change) / max(abs($value), 1e-3))}]
-        }
-        if {$largest < 1e-10} {
-            lassign $theta a b_high b_low
-            set sigma [expr {1.0 / $a}]
-            set mean_high [expr {-$b_high / $a}]
-            set mean_low [expr {-$b_low / $a}]
-            foreach mean [list $mean_high $mean_low] {
-                if {$mean < [lindex $levels 0] || $mean > [lindex $levels end]} {
-                    error "hacora: a fitted switching point ($mean) lies outside the levels"
-                }
-            }
-            return [dict create sigma $sigma mean_high $mean_high mean_low $mean_low \
-                mean [expr {($mean_high + $mean_low) / 2.0}] \
-                hysteresis [expr {$mean_low - $mean_high}] iterations $iteration]
-        }
-    }
-    error "hacora: the probit fit does not converge in $limit iterations"
+    variable ports {clk inp inn outp outn vdd vss}
 }
 
 # SOURCES
@@ -218,14 +22,23 @@ proc hacora::noise::ktc {capacitance temperature} {
     return [expr {sqrt($boltzmann * ($temperature + 273.15) / $capacitance)}]
 }
 
+# rms charge that a reset leaves on a node
+proc hacora::noise::reset_charge {capacitance temperature} {
+    return [expr {$capacitance * [ktc $capacitance $temperature]}]
+}
+
 # A trrandom source holds each Gaussian value for one step, so its one-sided
 # density at low frequency is 2 sigma^2 step.
 proc hacora::noise::step_sigma {density step} {
     return [expr {sqrt($density / (2.0 * $step))}]
 }
 
-# Input-referred figures of the static case: the device density at the input,
-# the per-cycle sigma of the reset samples and the sigma they predict.
+# Input-referred figures of the first static point: the device densities at
+# the input, the per-cycle sigma of the reset samples, the sigma that the
+# first-stage part predicts and the sigma that all of them predict when
+# referred to the input. The bench injects only the first-stage part at the
+# inputs, and its prediction sets the span of the S-curve levels, because the
+# referral of the second stage through g2 A1 reads up to three times high.
 proc hacora::noise::budget {static temperature vdd} {
     variable first_stage
     variable outputs
@@ -255,81 +68,33 @@ proc hacora::noise::budget {static temperature vdd} {
     set t2 [expr {$co * (0.5 - $output_hold) * $vdd / $io}]
     set so_in [expr {$so / ($go * $go)}]
 
-    set ktc_variance 0.0
+    set first_variance 0.0
+    set output_variance 0.0
     set terms {}
     foreach node $first_stage {
         set c [dict get $static c_$node]
         set term [expr {[ktc $c $temperature] * $c / ($g1 * $t1)}]
         dict set terms $node $term
-        set ktc_variance [expr {$ktc_variance + $term * $term}]
+        set first_variance [expr {$first_variance + $term * $term}]
     }
     foreach node $outputs {
         set c [dict get $static c_$node]
         set term [expr {[ktc $c $temperature] * $c / ($go * $t2)}]
         dict set terms $node $term
-        set ktc_variance [expr {$ktc_variance + $term * $term}]
+        set output_variance [expr {$output_variance + $term * $term}]
     }
     set density [expr {$s1_in + $so_in}]
-    set predicted [expr {sqrt($density / (2.0 * $t1) + $ktc_variance)}]
+    set predicted [expr {sqrt($density / (2.0 * $t1) + $first_variance + $output_variance)}]
+    set first_predicted [expr {sqrt($s1_in / (2.0 * $t1) + $first_variance)}]
     return [dict create density $density first_density $s1_in output_density $so_in \
-        ktc_sigma [expr {sqrt($ktc_variance)}] ktc_terms $terms predicted $predicted \
+        first_ktc_sigma [expr {sqrt($first_variance)}] first_predicted $first_predicted \
+        ktc_sigma [expr {sqrt($first_variance + $output_variance)}] ktc_terms $terms predicted $predicted \
         t1 $t1 a1 $a1 t2 $t2 c1 $c1 co $co]
 }
 
-# S-CURVE LEVELS
-proc hacora::noise::levels {sigma} {
-    variable level_count
-    variable level_span
-    set levels {}
-    for {set k 0} {$k < $level_count} {incr k} {
-        lappend levels [format %.6g [expr {$sigma * $level_span * (2.0 * $k / ($level_count - 1) - 1.0)}]]
-    }
-    return $levels
-}
-
-# Each block visits every level once in a shuffled order, so the decision
-# before any level is high about as often as low.
-proc hacora::noise::sequence {count repeats seed} {
-    set state $seed
-    set order {}
-    for {set block 0} {$block < $repeats} {incr block} {
-        set indices {}
-        for {set k 0} {$k < $count} {incr k} {
-            lappend indices $k
-        }
-        for {set k [expr {$count - 1}]} {$k > 0} {incr k -1} {
-            set state [expr {(1103515245 * $state + 12345) % 2147483648}]
-            set other [expr {($state >> 8) % ($k + 1)}]
-            set swap [lindex $indices $k]
-            lset indices $k [lindex $indices $other]
-            lset indices $other $swap
-        }
-        lappend order {*}$indices
-    }
-    return $order
-}
-
-# Gaussian values from a fixed seed (Box-Muller on a 31-bit congruential
-# generator), so that every platform draws the same reset samples.
-proc hacora::noise::gaussians {count seed} {
-    set state $seed
-    set values {}
-    while {[llength $values] < $count} {
-        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
-        set u1 [expr {($state + 1.0) / 2147483649.0}]
-        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
-        set u2 [expr {$state / 2147483648.0}]
-        set radius [expr {sqrt(-2.0 * log($u1))}]
-        lappend values [expr {$radius * cos(2.0 * acos(-1) * $u2)}] [expr {$radius * sin(2.0 * acos(-1) * $u2)}]
-    }
-    return [lrange $values 0 [expr {$count - 1}]]
-}
-
 # DECKS
-proc hacora::noise::holders {vdd vicm} {
-    variable output_hold
+proc hacora::noise::holders {vdd vicm output} {
     set mid [expr {$vdd / 2.0}]
-    set reset_output [expr {$output_hold * $vdd}]
     return [join [list \
         "xdut clk inp inn outp outn vdd 0 DUT" \
         "vsupply vdd 0 $vdd" \
@@ -338,19 +103,22 @@ proc hacora::noise::holders {vdd vicm} {
         "vfp xdut.fp 0 $mid" \
         "vqn xdut.qn 0 $mid" \
         "vqp xdut.qp 0 $mid" \
-        "vop outp 0 $reset_output" \
-        "von outn 0 $reset_output" \
+        "vop outp 0 $output" \
+        "von outn 0 $output" \
         "* first-stage output: the differential current of the held nodes, positive for inp above inn" \
         "hf1 f1 0 vfp 1" \
         "hf2 f2 f1 vfn -1" \
         "hf3 f3 f2 vqn 1" \
         "hfirst first f3 vqp -1" \
-        "* first-stage output through two poles at 500 MHz, where the trrandom spectrum is still flat" \
+        "* both outputs through two poles at 500 MHz, where the trrandom spectrum is still flat" \
         "ebuffer1 buffer1 0 first 0 1" "rfilter1 buffer1 pole1 1k noisy=0" "cfilter1 pole1 0 318.31f" \
         "ebuffer2 buffer2 0 pole1 0 1" "rfilter2 buffer2 filtered 1k noisy=0" "cfilter2 filtered 0 318.31f" \
         "* second-stage output" \
         "ho1 o1 0 vop 1" \
-        "hsecond second o1 von -1"] \n]
+        "hsecond second o1 von -1" \
+        "ebuffer3 buffer3 0 second 0 1" "rfilter3 buffer3 pole3 1k noisy=0" "cfilter3 pole3 0 318.31f" \
+        "ebuffer4 buffer4 0 pole3 0 1" "rfilter4 buffer4 second_filtered 1k noisy=0" \
+        "cfilter4 second_filtered 0 318.31f"] \n]
 }
 
 # The held outputs sit at 0.1 vdd, the decision bench's bound for a reset
@@ -359,10 +127,11 @@ proc hacora::noise::holders {vdd vicm} {
 proc hacora::noise::static_deck {header netlist cell vdd vicm cload} {
     variable low_frequency
     variable step
+    variable output_hold
     set top [expr {1.0 / (2.0 * $step)}]
     set lines [list "* Hacora noise static case" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        [string map [list DUT $cell] [holders $vdd $vicm]] \
+        [string map [list DUT $cell] [holders $vdd $vicm [expr {$output_hold * $vdd}]]] \
         "vcm cm 0 $vicm" "vd d 0 0 ac 1" "einp inp cm d 0 0.5" "einn inn cm d 0 -0.5" \
         "cloadp outp 0 $cload" "cloadn outn 0 $cload"]
     lappend lines {*}[lmap line [split [string trim {
@@ -520,11 +289,12 @@ proc hacora::noise::static_case {folder header netlist cell vdd vicm cload} {
 proc hacora::noise::static_transient_deck {header netlist cell vdd vicm density} {
     variable step
     variable static_steps
+    variable output_hold
     set pin [expr {[step_sigma $density $step] / sqrt(2.0)}]
     set stop [expr {$static_steps * $step}]
     set lines [list "* Hacora noise static transient" \
         ".include \"$header\"" ".include \"$netlist\"" \
-        [string map [list DUT $cell] [holders $vdd $vicm]] \
+        [string map [list DUT $cell] [holders $vdd $vicm [expr {$output_hold * $vdd}]]] \
         "vnoisep inp cmp dc 0 trrandom(2 $step 0 $pin 0)" "vcmp cmp 0 $vicm" \
         "vnoisen inn cmn dc 0 trrandom(2 $step 0 $pin 0)" "vcmn cmn 0 $vicm" \
         "edifference difference 0 inp inn 1" \
@@ -558,13 +328,239 @@ proc hacora::noise::static_check {folder header netlist cell vdd vicm cload} {
         input_expected [step_sigma $density $step] static $static]
 }
 
-# S-CURVE
-# The level of each cycle and its reset sample, a fresh Gaussian value held
-# for the cycle, share one piecewise-linear source per pin that changes during
-# the reset before the rising edge. A trrandom source for the reset samples
-# stopped ngspice with "timestep too small" next to the level ramps.
-proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels order white reset seed} {
+# SECOND STATIC POINT
+# A noiseless cycle at zero input gives the level of the outputs when fn and
+# fp cross vdd/2, where MR and the latch act on the decision.
+proc hacora::noise::crossing_deck {header netlist cell vdd vicm fclk cload} {
+    set period [expr {1.0 / $fclk}]
+    set mid [expr {$vdd / 2.0}]
+    set lines [list "* Hacora noise crossing level" ".include \"$header\"" ".include \"$netlist\"" \
+        "xdut clk inp inn outp outn vdd 0 $cell" "vsupply vdd 0 $vdd" \
+        "vclk clk 0 pulse(0 $vdd [expr {$period / 2.0 - 25e-12}] 50p 50p [expr {$period / 2.0 - 50e-12}] $period)" \
+        "vinp inp 0 $vicm" "vinn inn 0 $vicm" "cloadp outp 0 $cload" "cloadn outn 0 $cload" \
+        ".control" "set num_threads=1" \
+        "tran 5p [expr {$period}] 0 5p" \
+        "meas tran fn_time when v(xdut.fn)=$mid fall=1" \
+        "meas tran fp_time when v(xdut.fp)=$mid fall=1" \
+        "meas tran outp_level find v(outp) when v(xdut.fn)=$mid fall=1" \
+        "meas tran outn_level find v(outn) when v(xdut.fp)=$mid fall=1" \
+        "let hx_fn_time = fn_time" "let hx_fp_time = fp_time" \
+        "let hx_outp = outp_level" "let hx_outn = outn_level" \
+        "print hx_fn_time hx_fp_time hx_outp hx_outn" \
+        "echo hacora crossing done" ".endc" ".end" ""]
+    return [join $lines \n]
+}
+
+proc hacora::noise::crossing_level {folder header netlist cell vdd vicm fclk cload} {
+    file mkdir $folder
+    hacora::ngspice $folder [crossing_deck $header $netlist $cell $vdd $vicm $fclk $cload] "hacora crossing done"
+    set values [print_values [hacora::read_text [file join $folder ngspice.log] "no ngspice log in $folder"]]
+    foreach name {fn_time fp_time outp outn} {
+        if {![dict exists $values $name]} {
+            error "hacora: the crossing run printed no hx_$name, see $folder/ngspice.log"
+        }
+    }
+    set level [expr {([dict get $values outp] + [dict get $values outn]) / 2.0}]
+    if {$level <= 0 || $level >= $vdd} {
+        error "hacora: the outputs pass [format %.4g $level] V when fn and fp cross vdd/2, outside the supply"
+    }
+    return [dict merge $values [dict create level $level]]
+}
+
+# MR and latch devices with a terminal on an output: the output and the node
+# on the device's other side, where its drain noise returns.
+proc hacora::noise::output_devices {devices} {
+    variable outputs
+    set found {}
+    dict for {name terminals} $devices {
+        lassign $terminals drain gate source
+        if {[group $terminals] ni {MR latch}} {
+            if {$drain in $outputs || $source in $outputs} {
+                error "hacora: $name of group [group $terminals] sits on an output, where the bench has no source for it"
+            }
+            continue
+        }
+        if {$drain in $outputs && $source ni $outputs} {
+            lappend found [list $name $drain $source]
+        } elseif {$source in $outputs && $drain ni $outputs} {
+            lappend found [list $name $source $drain]
+        } else {
+            error "hacora: $name of group [group $terminals] joins $drain and $source, not one output"
+        }
+    }
+    if {$found eq ""} {
+        error "hacora: the netlist has no MR or latch device on an output"
+    }
+    return $found
+}
+
+# The outputs are held at the crossing level, fn, fp, qn and qp at vdd/2.
+# The first .noise, at the filtered output with the source nodes free, is the
+# reference of the output check. The second holds those nodes at their own
+# level, so that each device's noise reaches a held output whole and reads as
+# its drain current density.
+proc hacora::noise::output_deck {header netlist cell vdd vicm cload level held} {
+    variable low_frequency
     variable step
+    set top [expr {1.0 / (2.0 * $step)}]
+    set lines [list "* Hacora noise second static point" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        [string map [list DUT $cell] [holders $vdd $vicm $level]] \
+        "vcm cm 0 $vicm" "vd d 0 0" "einp inp cm d 0 0.5" "einn inn cm d 0 -0.5" \
+        "cloadp outp 0 $cload" "cloadn outn 0 $cload"]
+    foreach node $held {
+        lappend lines "vhold_$node hold_$node 0 0" "rhold_$node xdut.$node hold_$node 1e15 noisy=0"
+    }
+    lappend lines ".control" "set num_threads=1" "set sqrnoise" "op" \
+        "let hx_io = (i(vop) + i(von))/2" "print hx_io"
+    foreach node $held {
+        lappend lines "let hx_held_$node = v(xdut.$node)" "print hx_held_$node" \
+            "alter vhold_$node dc = \$&hx_held_$node"
+    }
+    lappend lines "alter vfp acmag = 1" \
+        "noise v(second_filtered) vfp dec 20 $low_frequency 50g" \
+        "let hx_reference = onoise_total" "print hx_reference"
+    foreach node $held {
+        lappend lines "alter rhold_$node = 1m"
+    }
+    lappend lines "noise v(second) vfp dec 20 $low_frequency $top 1" \
+        "echo hacora output devices" "print all" \
+        "let hx_held_total = onoise_total/([expr {$top - $low_frequency}])" "print hx_held_total" \
+        "echo hacora output point done" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Drain current densities, averaged over the band of the sources, summed for
+# each output and return node.
+proc hacora::noise::output_sources {text devices bandwidth} {
+    set start [string first "hacora output devices" $text]
+    if {$start < 0} {
+        error "hacora: no 'hacora output devices' in the second static point's log"
+    }
+    set totals [dict create]
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^onoise_total\.m\.xdut\.(x[^.]+)\.m[^.\s]+\s+=\s+(\S+)\s*$} $line -> device value]} {
+            if {![string is double -strict $value]} {
+                error "hacora: ngspice printed $value for $device at the second static point"
+            }
+            dict set totals $device $value
+        }
+    }
+    set sources [dict create]
+    foreach entry [output_devices $devices] {
+        lassign $entry device output other
+        if {![dict exists $totals $device]} {
+            error "hacora: the second static point gives no noise for $device"
+        }
+        dict set sources [list $output $other] [expr {
+            ([dict exists $sources [list $output $other]] ? [dict get $sources [list $output $other]] : 0.0)
+            + [dict get $totals $device] / $bandwidth}]
+    }
+    return [lmap key [lsort [dict keys $sources]] {list {*}$key [dict get $sources $key]}]
+}
+
+proc hacora::noise::output_point {folder header netlist cell vdd vicm cload level} {
+    variable low_frequency
+    variable step
+    variable ports
+    file mkdir $folder
+    set devices [devices $netlist]
+    set held [lsort -unique [lmap entry [output_devices $devices] {
+        set other [lindex $entry 2]
+        if {$other in $ports} continue
+        set other
+    }]]
+    hacora::ngspice $folder [output_deck $header $netlist $cell $vdd $vicm $cload $level $held] \
+        "hacora output point done"
+    set text [hacora::read_text [file join $folder ngspice.log] "no ngspice log in $folder"]
+    set values [print_values $text]
+    foreach name [concat io reference held_total [lmap node $held {string cat held_ $node}]] {
+        if {![dict exists $values $name]} {
+            error "hacora: the second static point printed no hx_$name, see $folder/ngspice.log"
+        }
+    }
+    set sources [output_sources $text $devices [expr {1.0 / (2.0 * $step) - $low_frequency}]]
+    return [dict create level $level io [dict get $values io] reference [dict get $values reference] \
+        held_total [dict get $values held_total] sources $sources]
+}
+
+# One noise current for each output and return node. A node of the cell's own
+# is named through the instance path. The current is a transconductance on a
+# unit trrandom voltage, because a trrandom current source in ngspice 45 holds
+# its second value for the rest of the run.
+proc hacora::noise::output_source_lines {sources path} {
+    variable step
+    variable ports
+    set lines {}
+    set index 0
+    foreach source $sources {
+        lassign $source output other density
+        set nodes {}
+        foreach node [list $output $other] {
+            if {$node eq "vss"} {
+                lappend nodes 0
+            } elseif {$node in $ports} {
+                lappend nodes $node
+            } else {
+                lappend nodes $path$node
+            }
+        }
+        lappend lines [format "vnoise%d unit%d 0 dc 0 trrandom(2 %g 0.5p 1 0)" $index $index $step] \
+            [format "gnoise%d %s %s unit%d 0 %.6g" $index {*}$nodes $index [step_sigma $density $step]]
+        incr index
+    }
+    return $lines
+}
+
+# The second static point driven only by the output sources. The rms of the
+# filtered differential output current must match the first .noise there.
+proc hacora::noise::output_transient_deck {header netlist cell vdd vicm cload level sources} {
+    variable step
+    variable static_steps
+    set stop [expr {$static_steps * $step}]
+    set lines [list "* Hacora noise output transient" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        [string map [list DUT $cell] [holders $vdd $vicm $level]] \
+        "vinp inp 0 $vicm" "vinn inn 0 $vicm" "cloadp outp 0 $cload" "cloadn outn 0 $cload" \
+        {*}[output_source_lines $sources xdut.] \
+        ".control" "set num_threads=1" \
+        "tran [expr {$step / 4}] $stop 0 [expr {$step / 4}]" \
+        "meas tran output_mean avg v(second_filtered) from=[expr {20 * $step}] to=$stop" \
+        "meas tran output_square rms v(second_filtered) from=[expr {20 * $step}] to=$stop" \
+        "let hx_rms = sqrt(output_square^2 - output_mean^2)" "print hx_rms" \
+        "echo hacora output transient done" ".endc" ".end" ""]
+    return [join $lines \n]
+}
+
+proc hacora::noise::output_check {folder header netlist cell vdd vicm fclk cload} {
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    set crossing [crossing_level [file join $folder crossing] $header $netlist $cell $vdd $vicm $fclk $cload]
+    set point [output_point [file join $folder output] $header $netlist $cell $vdd $vicm $cload \
+        [dict get $crossing level]]
+    set transient [file join $folder output_transient]
+    file mkdir $transient
+    hacora::ngspice $transient [output_transient_deck $header $netlist $cell $vdd $vicm $cload \
+        [dict get $crossing level] [dict get $point sources]] "hacora output transient done"
+    set values [print_values [hacora::read_text [file join $transient ngspice.log] "no ngspice log in $transient"]]
+    if {![dict exists $values rms]} {
+        error "hacora: the output transient printed no hx_rms"
+    }
+    set expected [expr {sqrt([dict get $point reference])}]
+    return [dict create transient [dict get $values rms] noise $expected \
+        ratio [expr {[dict get $values rms] / $expected}] level [dict get $crossing level] point $point]
+}
+
+# S-CURVE
+# The level of each cycle and its first-stage reset sample, a fresh Gaussian
+# value held for the cycle, share one piecewise-linear source per pin that
+# changes during the reset before the rising edge. A trrandom source for the
+# reset samples stopped ngspice with "timestep too small" next to the level
+# ramps. MR and latch noise enters at the outputs, and each output gets a
+# fresh kT/C charge at the end of every reset.
+proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels order white reset seed sources charge} {
+    variable step
+    variable charge_seed
     set period [expr {1.0 / $fclk}]
     set cycles [llength $order]
     set ramp 50e-12
@@ -588,6 +584,19 @@ proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels 
         set previousp $valuep
         set previousn $valuen
     }
+
+    # output reset charge, a 50 ps triangle ending 75 ps before each rising edge
+    set charges [gaussians [expr {2 * $cycles}] $charge_seed]
+    set pwlq {outp {} outn {}}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set edge [expr {$period / 2.0 - 25e-12 + $k * $period}]
+        foreach output {outp outn} offset {0 1} {
+            set peak [expr {[dict get $charge $output] * [lindex $charges [expr {2 * $k + $offset}]] / 25e-12}]
+            dict lappend pwlq $output [format %.12g [expr {$edge - 125e-12}]] 0 \
+                [format %.12g [expr {$edge - 100e-12}]] [format %.6g $peak] [format %.12g [expr {$edge - 75e-12}]] 0
+        }
+    }
+
     set first [expr {$period / 2.0 + $period / 2.0 - 30e-12}]
     set last [expr {$first + ($cycles - 1) * $period}]
     set lines [list "* Hacora noise S-curve" ".include \"$header\"" ".include \"$netlist\"" \
@@ -599,6 +608,8 @@ proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels 
         "* the white steps sit half a picosecond off the 25 ps grid of every other edge" \
         "vwhitep inp levelp dc 0 trrandom(2 $step 0.5p $white 0)" \
         "vwhiten inn leveln dc 0 trrandom(2 $step 0.5p $white 0)" \
+        {*}[output_source_lines $sources xdut.xcell.] \
+        "ichargep 0 outp pwl([dict get $pwlq outp])" "ichargen 0 outn pwl([dict get $pwlq outn])" \
         ".control" "set num_threads=1" \
         "save v(outp) v(outn)" \
         "tran $period [format %.12g $last] [format %.12g $first] 20p" \
@@ -678,26 +689,32 @@ proc hacora::noise::bench {cell} {
 
     set static [static_case [file join $folder static] $header $netlist $cell $vdd $vicm $cload]
     set budget [budget $static $temperature $vdd]
-    set predicted [dict get $budget predicted]
+    set predicted [dict get $budget first_predicted]
     set levels [levels [expr {$predicted * 1e3}]]
     set order [concat 0 [sequence $level_count $repeats $sequence_seed]]
     if {[llength $order] - 1 < $least_decisions} {
         error "hacora: only [expr {[llength $order] - 1}] counted decisions are planned"
     }
-    set white [step_sigma [dict get $budget density] $step]
-    set white_pin [expr {$white / sqrt(2.0)}]
-    set reset_pin [expr {[dict get $budget ktc_sigma] / sqrt(2.0)}]
+    set crossing [crossing_level [file join $folder crossing] $header $netlist $cell $vdd $vicm $fclk $cload]
+    set point [output_point [file join $folder output] $header $netlist $cell $vdd $vicm $cload \
+        [dict get $crossing level]]
+    set white_pin [expr {[step_sigma [dict get $budget first_density] $step] / sqrt(2.0)}]
+    set reset_pin [expr {[dict get $budget first_ktc_sigma] / sqrt(2.0)}]
+    set charge [dict create]
+    foreach output {outp outn} {
+        dict set charge $output [reset_charge [dict get $static c_$output] $temperature]
+    }
 
     set run [file join $folder scurve]
     file mkdir $run
     hacora::ngspice $run [scurve_deck $header $netlist $cell $vdd $vicm $fclk $cload \
-        $levels $order $white_pin $reset_pin $sequence_seed] "hacora scurve done"
+        $levels $order $white_pin $reset_pin $sequence_seed [dict get $point sources] $charge] "hacora scurve done"
     lassign [read_decisions [file join $run decisions.txt] [llength $order] $vdd] decisions late
     set counts [tally [lmap index $order {lindex $levels $index}] $decisions]
     write_counts [file join $folder counts.txt] $counts
     set counted [counted $counts]
     set fit [fit $counts]
-    report $folder $static $budget $fit $counted $late
+    report $folder $static $budget $point $charge $fit $counted $late
     puts [format "sigma_mv = %.6g" [dict get $fit sigma]]
     puts [format "mean_mv = %.6g" [dict get $fit mean]]
     puts [format "hysteresis_mv = %.6g" [dict get $fit hysteresis]]
@@ -706,14 +723,14 @@ proc hacora::noise::bench {cell} {
     puts "late = $late"
 }
 
-proc hacora::noise::report {folder static budget fit counted late} {
+proc hacora::noise::report {folder static budget point charge fit counted late} {
     set channel [open [file join $folder noise.txt] w]
+    puts $channel "FIRST STATIC POINT (outputs at 0.1 vdd)"
     puts $channel [format "first-stage gain %.4g, transconductance %.4g uS, integration %.4g ps" \
         [dict get $budget a1] [expr {[dict get $static g1] * 1e6}] [expr {[dict get $budget t1] * 1e12}]]
-    puts $channel [format "input density %.4g nV/rtHz (first stage %.4g, second stage and latch %.4g)" \
-        [expr {sqrt([dict get $budget density]) * 1e9}] [expr {sqrt([dict get $budget first_density]) * 1e9}] \
-        [expr {sqrt([dict get $budget output_density]) * 1e9}]]
-    puts $channel [format "reset samples at the input %.4g mV per cycle" [expr {[dict get $budget ktc_sigma] * 1e3}]]
+    puts $channel [format "input sources %.4g nV/rtHz" [expr {sqrt([dict get $budget first_density]) * 1e9}]]
+    puts $channel [format "first-stage reset samples at the input %.4g mV per cycle" \
+        [expr {[dict get $budget first_ktc_sigma] * 1e3}]]
     dict for {node term} [dict get $budget ktc_terms] {
         puts $channel [format "  %s %.4g fF, %.4g mV at the input" $node [expr {[dict get $static c_$node] * 1e15}] [expr {$term * 1e3}]]
     }
@@ -723,8 +740,67 @@ proc hacora::noise::report {folder static budget fit counted late} {
             puts $channel [format "  %s %.4g" $group $value]
         }
     }
-    puts $channel [format "predicted %.4g mV, fitted %.4g mV over %d decisions in %d iterations" \
-        [expr {[dict get $budget predicted] * 1e3}] [dict get $fit sigma] $counted [dict get $fit iterations]]
+    puts $channel [format "second stage and latch referred to the input %.4g nV/rtHz (not injected)" \
+        [expr {sqrt([dict get $budget output_density]) * 1e9}]]
+    puts $channel "SECOND STATIC POINT"
+    puts $channel [format "outputs at %.4g V, where fn and fp cross vdd/2" [dict get $point level]]
+    foreach source [dict get $point sources] {
+        lassign $source output other density
+        puts $channel [format "  %s to %s %.4g pA/rtHz" $output $other [expr {sqrt($density) * 1e12}]]
+    }
+    dict for {output value} $charge {
+        puts $channel [format "  %s reset charge %.4g aC" $output [expr {$value * 1e18}]]
+    }
+    puts $channel "S-CURVE"
+    puts $channel [format "predicted %.4g mV by the input sources, %.4g mV with every source referred to the input" \
+        [expr {[dict get $budget first_predicted] * 1e3}] [expr {[dict get $budget predicted] * 1e3}]]
+    puts $channel [format "fitted %.4g mV over %d decisions in %d iterations" \
+        [dict get $fit sigma] $counted [dict get $fit iterations]]
     puts $channel "$late decisions had not passed vdd/2 at the falling edge and count by their sign"
     close $channel
+}
+
+# STATIC CHECKS
+# Both checks on the schematic at tt, at the noise row's conditions. Each
+# transient must read within 10% of its .noise figure.
+proc hacora::noise::static_checks {cell folder} {
+    set spec [hacora::spec::read [file join $hacora::root build spec $cell.json]]
+    set corner [dict get $spec corners tt]
+    set at [dict get $spec rows noise at]
+    foreach key {vicm fclk cload} {
+        if {![dict exists $at $key]} {
+            error "hacora: the noise row gives no $key"
+        }
+    }
+    set vdd [dict get $corner vdd]
+    set temperature [dict get $corner temp]
+    set vicm [dict get $at vicm]
+    set fclk [spice_number [dict get $at fclk]]
+    set cload [dict get $at cload]
+    set netlist [file join $hacora::root build netlist $cell.spice]
+    if {![file readable $netlist]} {
+        error "hacora: no schematic netlist $netlist (make netlist writes it)"
+    }
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel ".lib \"[hacora::model_library]\" tt\n.temp $temperature\n.param vdd=$vdd\n.option seed=1"
+    close $channel
+
+    set first [static_check [file join $folder first] $header $netlist $cell $vdd $vicm $cload]
+    set output [output_check [file join $folder second] $header $netlist $cell $vdd $vicm $fclk $cload]
+    set failed 0
+    foreach {name result} [list "first-stage static check" $first "output static check" $output] {
+        set ratio [dict get $result ratio]
+        set verdict [expr {abs($ratio - 1.0) <= 0.10 ? "pass" : "FAIL"}]
+        if {$verdict eq "FAIL"} {
+            incr failed
+        }
+        puts [format "%s: transient %.4g, .noise %.4g, ratio %.4f, %s" $name \
+            [dict get $result transient] [dict get $result noise] $ratio $verdict]
+    }
+    puts [format "outputs of the second static point at %.4g V" [dict get $output level]]
+    return $failed
 }

@@ -164,32 +164,67 @@ near "second stage referred through g2 * gain" [dict get $budget output_density]
 # output samples: sqrt(1.390625e-17 / 1.2e-9 + 4 (23.229 uV)^2 + 2 (74.97 uV)^2)
 # = 0.15808 mV.
 near "predicted sigma of the synthetic static case" [dict get $budget predicted] 0.15808e-3 0.001
+# The inputs carry only the first-stage reset samples: sqrt(4) x 23.229 uV.
+near "first-stage reset samples at the input" [dict get $budget first_ktc_sigma] 46.458e-6 0.001
+# The input sources alone: sqrt(1e-17 / 1.2e-9 + 4 (23.229 uV)^2) = 0.10243 mV.
+near "sigma predicted by the input sources" [dict get $budget first_predicted] 0.10243e-3 0.001
 dict set static g2 -1e-6
 refuses_script "a second stage of the wrong sense" {hacora::noise::budget $static 27 1.2} "*g2 = -1e-6,*"
 
-# STATIC CASE ON THE SCHEMATIC AT TT
-# The two input sources, sized from the static case's own input-referred
-# density, must give the first-stage output that .noise gives, within 10%.
-set netlist [file join $root build netlist double_tail.spice]
-set header [file join $work header.spice]
-set channel [open $header w]
-puts $channel ".lib \"[hacora::model_library]\" tt\n.temp 27\n.param vdd=1.2\n.option seed=1"
-close $channel
-if {![file readable $netlist]} {
-    check "schematic netlist $netlist exists" 0
-} else {
-    set result [hacora::noise::static_check [file join $work static] $header $netlist double_tail 1.2 0.7 10f]
-    near "static case: transient rms against .noise" [dict get $result transient] [dict get $result noise] 0.10
-    near "static case: input source rms against its setting" [dict get $result input_rms] [dict get $result input_expected] 0.05
-    set static [dict get $result static]
-    foreach group {"input pairs" "Mx"} {
-        check "static case: $group reach the first-stage output" {[dict get $static first_groups $group] > 0}
-    }
-    foreach group {"latch" "MR"} {
-        check "static case: $group reach the second-stage output" {[dict get $static second_groups $group] > 0}
-    }
-    set budget [hacora::noise::budget $static 27 1.2]
-    puts [format "static case: transient %.4g, .noise %.4g, first-stage gain %.3g, predicted sigma %.3g mV" \
-        [dict get $result transient] [dict get $result noise] [dict get $budget a1] [expr {[dict get $budget predicted] * 1e3}]]
+# OUTPUT SOURCES
+# A transconductance of sqrt(S / (2 step)) on a unit trrandom voltage:
+# 1e-22 A^2/Hz at 137 ps is sqrt(1e-22 / 274e-12) = 0.60412 uA, and 4e-22
+# twice that. A port keeps its name, vss is ground, and a node of the cell's
+# own is named through the instance path.
+set lines [hacora::noise::output_source_lines {{outp t2 1e-22} {outn vss 4e-22}} xdut.xcell.]
+check "four source lines" {[llength $lines] == 4}
+check "unit trrandom voltage" {[lindex $lines 0] eq "vnoise0 unit0 0 dc 0 trrandom(2 1.37e-10 0.5p 1 0)"}
+check "outp to t2 through the instance path" {[lrange [lindex $lines 1] 0 4] eq "gnoise0 outp xdut.xcell.t2 unit0 0"}
+near "outp source for 1e-22 A^2/Hz" [lindex [lindex $lines 1] 5] 0.60412e-6 0.001
+check "outn to ground" {[lrange [lindex $lines 3] 0 4] eq "gnoise1 outn 0 unit1 0"}
+near "outn source for 4e-22 A^2/Hz" [lindex [lindex $lines 3] 5] 1.20825e-6 0.001
+
+# kT C of 34 fF at 27 C: sqrt(1.380649e-23 * 300.15 * 34e-15) = 11.870 aC.
+near "reset charge of 34 fF" [hacora::noise::reset_charge 34e-15 27] 11.870e-18 0.001
+
+# Each cycle's charge is a 50 ps triangle whose area is the charge times its
+# Gaussian value, ending 75 ps before the rising edge (1.975 ns at 250 MHz).
+set deck [hacora::noise::scurve_deck header.spice cells.spice double_tail 1.2 0.7 250e6 10f {-1 1} {0 1 0} \
+    1e-4 1e-4 7 {{outp vss 1e-22}} {outp 2e-17 outn 3e-17}]
+check "one charge source on each output" {[regexp -line {^ichargep 0 outp pwl\((.*)\)$} $deck -> pwlp]
+    && [regexp -line {^ichargen 0 outn pwl\((.*)\)$} $deck -> pwln]}
+set values [hacora::noise::gaussians 6 $hacora::noise::charge_seed]
+check "first triangle at 1.85, 1.875 and 1.9 ns" {
+    abs([lindex $pwlp 0] - 1.85e-9) < 1e-15 && abs([lindex $pwlp 2] - 1.875e-9) < 1e-15
+    && abs([lindex $pwlp 4] - 1.9e-9) < 1e-15 && [lindex $pwlp 1] == 0 && [lindex $pwlp 5] == 0}
+near "outp charge of the first cycle" [expr {[lindex $pwlp 3] * 25e-12}] [expr {2e-17 * [lindex $values 0]}] 0.001
+near "outn charge of the second cycle" [expr {[lindex $pwln 9] * 25e-12}] [expr {3e-17 * [lindex $values 3]}] 0.001
+check "second triangle one period later" {abs([lindex $pwlp 6] - 5.85e-9) < 1e-15}
+
+# MR and latch devices on the outputs, with drain and source in either order
+set devices [dict create xmr {outp fn vss n} xlatchp {t2 outn outp p} xlatchn {outp outn vss n} \
+    xtail {t2 clkb vdd p} xinput {fn inp tn n}]
+set found [lsort [hacora::noise::output_devices $devices]]
+check "MR, latch nfet and latch pfet found" {$found eq {{xlatchn outp vss} {xlatchp outp t2} {xmr outp vss}}}
+refuses_script "a reset switch on an output" {
+    hacora::noise::output_devices [dict merge $devices {xreset {outp clk vss n}}]} "*xreset of group reset and clock sits on an output*"
+refuses_script "a latch device from output to output" {
+    hacora::noise::output_devices [dict merge $devices {xshort {outp outn outn n}}]} "*xshort of group latch joins outp and outn*"
+refuses_script "no MR or latch device" {hacora::noise::output_devices {xinput {fn inp tn n}}} "*no MR or latch device on an output*"
+
+# The second static point's log: each device's total over the band, the
+# parts of a device ignored, and two devices on one output and node summed.
+set text [hacora::read_text [file join $cases output_point.txt] "no case"]
+set sources [hacora::noise::output_sources $text $devices 1e9]
+check "one source for each output and node" {[llength $sources] == 2 && [lindex $sources 0 0] eq "outp" && [lindex $sources 1 1] eq "vss"}
+near "outp to t2" [lindex $sources 0 2] 3e-24 0.001
+near "outp to vss, MR and latch nfet summed" [lindex $sources 1 2] 5e-24 0.001
+foreach {name file pattern} {
+    "no device block" output_point_unmarked.txt "*no 'hacora output devices'*"
+    "a garbled figure" output_point_garbled.txt "*printed 2.0e-15x for xmr*"
+    "a device without noise" output_point_short.txt "*gives no noise for xlatchn*"
+} {
+    set text [hacora::read_text [file join $cases $file] "no case"]
+    refuses_script $name {hacora::noise::output_sources $text $devices 1e9} $pattern
 }
 finish

@@ -75,6 +75,7 @@ run offset_cases bash tests/offset_cases.sh
 run mc_report python3 tests/mc_report_test.py
 run crossings python3 tests/crossings_test.py
 run noise tclsh tests/noise_test.tcl
+run noise_static make -s noise-static
 run clock_energy bash tests/clock_energy.sh
 
 # SIGN-OFF

@@ -17,6 +17,7 @@ The second block, `modified_latch`, is not built yet.
 | `make test` | builds the tables, then runs the unit tests, the bench cases and `signoff run` on every cell, and is what CI runs through .ci/run |
 | `make mc` | runs the offset bench over 500 mismatch samples at tt, outside CI, and writes build/mc/double_tail.md with a histogram (doc/offset.md). signoff takes every core it may use, so run it under taskset on a shared machine |
 | `make crossings` | runs the decision bench at every crossing of process, temperature, supply and common mode, with the wiring scaled by 0.81 and 1.19 at tt and ss, the offset bench at the hot low-supply crossings and the noise bench at 125 C, outside CI, and writes doc/crossings.md. Run it under taskset on a shared machine too |
+| `make noise-static` | holds the schematic at the noise bench's two static points at tt and checks the input and the output noise sources against .noise there (doc/noise.md). `make test` runs it |
 | `make check-layout` | checks build/gds/double_tail.gds for one closed substrate ring round every device, the input rows of the design file and a dummy beside each end of every input row (doc/layout_check.md) |
 | `make update-views` | copies the built netlist and LEF over the committed ones in netlist/ and lef/ |
 
@@ -56,6 +57,9 @@ extracted cell (decision, offset, kickback). The noise bench is a signoff
 command bench, `tclsh bin/hacora noise double_tail` (doc/noise.md). Its
 sources are ngspice `trrandom` Gaussian sources rather than `trnoise`, because
 trnoise does not repeat under a fixed seed in ngspice 45 and trrandom does.
+The noise currents at the outputs are voltage-controlled current sources on a
+unit trrandom voltage, because a trrandom current source in ngspice 45 keeps
+its second value for the rest of the run.
 
 ## Test misses
 
