@@ -798,8 +798,8 @@ proc hacora::noise::static_checks {cell folder} {
         if {$verdict eq "FAIL"} {
             incr failed
         }
-        puts [format "%s: transient %.4g, .noise %.4g, ratio %.4f, %s" $name \
-            [dict get $result transient] [dict get $result noise] $ratio $verdict]
+        puts [format "%s: %s, ratio %.4f (transient %.4g, .noise %.4g)" $name $verdict $ratio \
+            [dict get $result transient] [dict get $result noise]]
     }
     puts [format "outputs of the second static point at %.4g V" [dict get $output level]]
     return $failed
