@@ -28,8 +28,7 @@ Case   Severity  Covered by
 =====  ========  ==============================================================
 DR-01  high      signoff's common_mode row at five corners
 DR-02  high      later work (``hacora:model:double_tail``)
-DR-03  high      static case in ``make test``; later work
-                 (``hacora:noise:static_case:output_sources``)
+DR-03  high      both static checks in ``make noise-static`` (``make test``)
 DR-04  high      ``tests/noise_repeat.sh``, noise row at five corners
 DR-05  high      ``make crossings`` at c8c2d4a (decision at the 60
                  crossings, wiring scaled at tt and ss); the rows
@@ -46,12 +45,12 @@ DR-10  medium    open; the hand check of the clock energy term is a listed
 DR-11  medium    table lookups just past each grid edge; later work
                  (``hacora:model:vx_vy_curve``)
 DR-12  medium    signoff's [[rebuilt]] entries
-R2-1   high      noise bench (``tests/noise_test.tcl``, sign-off's noise row);
-                 later work (``hacora:noise:static_case:output_sources``)
+R2-1   high      noise bench (``tests/noise_test.tcl``, ``make noise-static``,
+                 sign-off's noise row)
 R2-2   medium    fixed, decision bench cases
 R2-3   high      probit tests with a known split (``tests/noise_test.tcl``)
-R2-4   high      ``make crossings`` at c8c2d4a (decision at the 1.26 V
-                 crossings, noise at 125 C at tt and ff)
+R2-4   high      ``make crossings`` at c8c2d4a and 33e1333 (decision at the
+                 1.26 V crossings, noise at 125 C at tt and ff)
 DR-13  high      extracted noise corner timed, CI timed under ``taskset -c 0,1``
                  (17 min 4 s at d57a608)
 DR-14  high      ``tests/wiring_cell.tcl`` after sign-off, ``tests/wiring_test.tcl``
@@ -73,6 +72,9 @@ R4-8   low       the floor plan note; LEF written by Magic
 DR-19  high      the reset fix, measured by ``make crossings`` at c8c2d4a
                  (hysteresis at ss, sf and fs, 125 C, 1.14 V); later work
                  for the reset check (``hacora:sizing``)
+DR-21  medium    the output static check at the second static point in
+                 ``make noise-static`` (ratio 0.942 at 33e1333), the fault
+                 ``output_source_on_fn``, the noise row at five corners
 =====  ========  ==============================================================
 
 First review
@@ -128,14 +130,13 @@ latch outputs at reset, and the sources are sized at that point
 ("Comparator architecture", Benches, Noise). The static check then confirms
 only their amplitude.
 
-The static case is built (hacora/noise.tcl). Its transient with the two input
-sources alone runs in ``make test`` at tt on the schematic and read the
-first-stage output 5.8% under its .noise total at commit 5983da3, within the
-10% bound, and the noise bench sizes its sources at the same point at every
-corner. The static point does not describe this cell's second stage, whose
-outputs have left their reset level when fn crosses mid-swing (0.37 to 0.65 V
-on the extracted cell of 5983da3). The output sources of the plan stay open
-as ``hacora:noise:static_case:output_sources``.
+The static case is built (hacora/noise.tcl). The first-stage sources are sized
+at that point at every corner, and its transient with the two input sources
+alone runs in ``make noise-static`` (part of ``make test``) at tt on the
+schematic. It read the first-stage output 5.4% under its .noise total at
+commit 33e1333, within the 10% bound. The second stage's outputs have left
+their reset level when fn crosses mid-swing, so MR and the latch are sized at
+a second static point instead (DR-21).
 
 DR-04 trnoise does not repeat under a fixed seed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -327,15 +328,16 @@ that misses it.
 The rule is that the noise bench must also inject second-stage and latch noise
 and a fresh kT/C sample on each reset node each cycle, held to the same limit.
 
-Fixed. The static case finds the density of the second-stage devices and the
-latch at the output holders and refers it to the input through the
-second stage's transconductance times the first-stage gain. Each reset node's
-kT/C (fn, fp, qn, qp, outp, outn), sized from its capacitance in the netlist
-under test, is added to the input as a fresh Gaussian value every cycle.
-``tests/noise_test.tcl`` checks a kT/C term and its referral against worked
-figures, the predicted sigma of a synthetic static case, and that MR and the
-latch reach the second-stage output. How well the static point describes the
-second stage is open as ``hacora:noise:static_case:output_sources``.
+Fixed. The bench injects MR and latch noise as currents at the outputs, with
+the drain current densities of a second static point (DR-21). The kT/C of fn,
+fp, qn and qp, sized from each node's capacitance in the netlist under test,
+is referred to the input as a fresh Gaussian value every cycle, and each
+output gets a fresh kT/C charge at the end of every reset.
+``tests/noise_test.tcl`` checks a kT/C term, a reset charge, the amplitude of
+a voltage and of an output source, and the referral of a synthetic static case
+against worked figures, and ``make noise-static`` holds both static points'
+sources to .noise. The output charge lands while MR still holds the outputs,
+and it changed no decision at fs (doc/noise.md).
 
 R2-2 Invalid logic levels count as correct
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -413,7 +415,8 @@ ff). It read 0.405 mV at tt and 0.427 mV at ff, within the 0.8 mV row
 
 ``make crossings`` at c8c2d4a, on the cell with the reset fix, passes every
 1.26 V point, fs at 125 C and vicm 0.5 V included (1.528 ns), and reads
-0.372 mV at tt and 0.413 mV at ff at 125 C.
+0.372 mV at tt and 0.413 mV at ff at 125 C. At 33e1333, with MR and latch
+noise at the outputs, it reads 0.389 and 0.392 mV there.
 
 Third review
 ------------
@@ -430,12 +433,15 @@ stopped ngspice with "timestep too small".
 
 Severity is high, because CI could not finish within its bound.
 
-Fixed. Every group's noise and the reset samples are referred to the two input
-pins through the static case's gain, the white steps are 137 ps long and sit
-0.5 ps off the 25 ps grid of the other edges, the reset samples ride on the
-level sources, and the S-curve uses the natural previous decision, so 916
-cycles serve 915 counted decisions. One extracted corner takes about three
-minutes of wall time on one core (171 and 196 s at 125 C at 5983da3,
+Fixed. The tails and Mx are referred to the two input pins through the
+static case's gain, the white steps are 137 ps long and sit 0.5 ps off the
+25 ps grid of the other edges, the first-stage reset samples ride on the level
+sources, and the S-curve uses the natural previous decision, so 916 cycles
+serve 915 counted decisions. MR and the latch came back as four noise currents
+at the outputs on the same step (DR-21), with the output reset charges on one
+piecewise-linear source per output. One extracted corner takes about four
+minutes of wall time on one core (219 to 232 s at 33e1333 in a CI run on six
+cores, against 197 s at fs with the inputs' sources alone at ea6c0a7,
 doc/noise.md).
 
 Covered by the timed extracted corner and by one CI run on a clean clone under
@@ -657,9 +663,9 @@ carry the energy row, that the cell remembers its last decision at 125 C and
 population. The plan changed (Wiring budget, Reset and memory, Offset margin,
 the noise sources at the outputs, the full crossings). One fresh reviewer
 read the requirements and the changed plan and raised DR-18 to DR-22. DR-19
-is entered here with the reset fix. DR-18, DR-20 and DR-22 belong to the
-low-capacitance floor plan and DR-21 to the noise sources at the outputs, and
-they enter this page with that work.
+is entered here with the reset fix and DR-21 with the noise sources at the
+outputs. DR-18, DR-20 and DR-22 belong to the low-capacitance floor plan and
+enter this page with that work.
 
 DR-19 A five-time-constant reset check rejects the fix that works
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -694,3 +700,28 @@ vicm   ss          sf          fs
 
 All at 125 C and 1.14 V, against the cell's target of 0.25 mV. The same cell
 read at most 0.015 mV at the five corners at 27 C and 1.2 V (doc/offset.md).
+
+DR-21 The output noise sources were sized at one bias and checked at another
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the reset level the latch nfets are off and MR sits at zero drain voltage,
+where its noise is 1.5 to 2 times the saturated figure, while the output check
+holds the outputs at 0.4 to 0.7 V. A bench built as first written fails the
+10% check there, or passes only with sources sized at a point the plan did not
+name.
+
+Severity is medium.
+
+Fixed. A noiseless cycle at zero input finds where the outputs pass when fn
+and fp cross vdd/2, and a second static point holds them there. MR's and the
+latch's drain current densities come from a .noise run at that point with the
+devices' source nodes held as well, and the output check runs there with
+those nodes free (doc/noise.md). At 33e1333 the outputs of that point sit at
+0.391 V (sf) to 0.646 V (fs) on the extracted cell and at 0.450 V on the
+schematic at tt.
+
+Covered by ``make noise-static`` in ``make test``, whose output check read
+8.00e-8 against 8.49e-8 (ratio 0.942) at 33e1333 beside the first-stage
+check's 0.946, by the fault ``output_source_on_fn``, which puts the outp
+side's sources on fn and reads 0.682, and by the noise row at five corners
+(0.241 to 0.294 mV, doc/noise.md).

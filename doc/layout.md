@@ -90,7 +90,10 @@ the outline and the area are unchanged. In the sign-off run of `make test` at
 bb16fe0 the energy at tt is 861 fJ, the decisions at 1 mV take 1.183, 1.419,
 0.988, 1.191 and 1.222 ns at tt, ss, ff, sf and fs, and the common-mode points
 missed are ss at 0.5 V (1.669 ns) and 0.6 V (1.685 ns). The sizing note
-("double_tail first-cut sizing", Reset) has the rest.
+("double_tail first-cut sizing", Reset) has the rest. The noise figures in the
+table come from the bench that referred every source to the inputs. With MR
+and latch noise at the outputs, the same layout reads 0.294 mV at fs, its
+worst corner, in the sign-off run of `make test` at 33e1333 (doc/noise.md).
 
 The input pairs have eight fingers on each side here against six in the first
 cut. With six, the same floor plan gave 801 fJ and an offset of 6.35 mV over
