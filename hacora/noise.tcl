@@ -121,6 +121,11 @@ proc hacora::noise::holders {vdd vicm output} {
         "cfilter4 second_filtered 0 318.31f"] \n]
 }
 
+# The bench clock, rising at half a period with 50 ps edges
+proc hacora::noise::clock_source {vdd period} {
+    return "vclk clk 0 pulse(0 $vdd [expr {$period / 2.0 - 25e-12}] 50p 50p [expr {$period / 2.0 - 50e-12}] $period)"
+}
+
 # The held outputs sit at 0.1 vdd, the decision bench's bound for a reset
 # output, because at 0 V the reset devices carry no drain voltage and the
 # second stage would show no gain.
@@ -336,7 +341,7 @@ proc hacora::noise::crossing_deck {header netlist cell vdd vicm fclk cload} {
     set mid [expr {$vdd / 2.0}]
     set lines [list "* Hacora noise crossing level" ".include \"$header\"" ".include \"$netlist\"" \
         "xdut clk inp inn outp outn vdd 0 $cell" "vsupply vdd 0 $vdd" \
-        "vclk clk 0 pulse(0 $vdd [expr {$period / 2.0 - 25e-12}] 50p 50p [expr {$period / 2.0 - 50e-12}] $period)" \
+        [clock_source $vdd $period] \
         "vinp inp 0 $vicm" "vinn inn 0 $vicm" "cloadp outp 0 $cload" "cloadn outn 0 $cload" \
         ".control" "set num_threads=1" \
         "tran 5p [expr {$period}] 0 5p" \
@@ -354,10 +359,16 @@ proc hacora::noise::crossing_deck {header netlist cell vdd vicm fclk cload} {
 proc hacora::noise::crossing_level {folder header netlist cell vdd vicm fclk cload} {
     file mkdir $folder
     hacora::ngspice $folder [crossing_deck $header $netlist $cell $vdd $vicm $fclk $cload] "hacora crossing done"
-    set values [print_values [hacora::read_text [file join $folder ngspice.log] "no ngspice log in $folder"]]
+    set log [file join $folder ngspice.log]
+    return [crossing_values [hacora::read_text $log "no ngspice log in $folder"] $vdd $log]
+}
+
+# The crossing run's figures, with the outputs' mean level as level.
+proc hacora::noise::crossing_values {text vdd log} {
+    set values [print_values $text]
     foreach name {fn_time fp_time outp outn} {
         if {![dict exists $values $name]} {
-            error "hacora: the crossing run printed no hx_$name, see $folder/ngspice.log"
+            error "hacora: the crossing run printed no hx_$name, see $log"
         }
     }
     set level [expr {([dict get $values outp] + [dict get $values outn]) / 2.0}]
@@ -603,7 +614,7 @@ proc hacora::noise::scurve_deck {header netlist cell vdd vicm fclk cload levels 
         ".subckt comparator clk inp inn outp outn vdd vss" "xcell clk inp inn outp outn vdd vss $cell" ".ends" \
         "xdut clk inp inn outp outn vdd 0 comparator" \
         "cloadp outp 0 $cload" "cloadn outn 0 $cload" "vsupply vdd 0 $vdd" \
-        "vclk clk 0 pulse(0 $vdd [expr {$period / 2.0 - 25e-12}] 50p 50p [expr {$period / 2.0 - 50e-12}] $period)" \
+        [clock_source $vdd $period] \
         "vlevelp levelp 0 pwl($pwlp)" "vleveln leveln 0 pwl($pwln)" \
         "* the white steps sit half a picosecond off the 25 ps grid of every other edge" \
         "vwhitep inp levelp dc 0 trrandom(2 $step 0.5p $white 0)" \

@@ -201,6 +201,17 @@ near "outp charge of the first cycle" [expr {[lindex $pwlp 3] * 25e-12}] [expr {
 near "outn charge of the second cycle" [expr {[lindex $pwln 9] * 25e-12}] [expr {3e-17 * [lindex $values 3]}] 0.001
 check "second triangle one period later" {abs([lindex $pwlp 6] - 5.85e-9) < 1e-15}
 
+# CROSSING LEVEL
+# The outputs' mean level when fn and fp cross vdd/2, inside the supply
+set crossing [hacora::noise::crossing_values [hacora::read_text [file join $cases crossing_good.txt] "no case"] 1.2 good]
+near "mean level of outp and outn" [dict get $crossing level] 0.46 0.001
+refuses_script "outputs above the supply" {
+    hacora::noise::crossing_values [hacora::read_text [file join $cases crossing_high.txt] "no case"] 1.2 high} "*pass 1.245 V*outside the supply*"
+refuses_script "outputs below ground" {
+    hacora::noise::crossing_values [hacora::read_text [file join $cases crossing_low.txt] "no case"] 1.2 low} "*pass -0.004 V*outside the supply*"
+refuses_script "a crossing run without outn" {
+    hacora::noise::crossing_values [hacora::read_text [file join $cases crossing_short.txt] "no case"] 1.2 short} "*printed no hx_outn*"
+
 # MR and latch devices on the outputs, with drain and source in either order
 set devices [dict create xmr {outp fn vss n} xlatchp {t2 outn outp p} xlatchn {outp outn vss n} \
     xtail {t2 clkb vdd p} xinput {fn inp tn n}]
