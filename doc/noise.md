@@ -128,10 +128,11 @@ also checks against figures worked out beside it in the test, each within
   output and node summed and the parts of a device ignored.
 
 It also checks the refusals: too few levels, all high or all low, a step, a
-garbled count or decision file, an undecided cycle, a second-point log with no
-device block, a garbled figure or a missing device, a reset device on an
-output, a latch device between the two outputs, and a netlist with no MR or
-latch device.
+garbled count or decision file, an undecided cycle, a crossing run whose
+outputs sit just above the supply or just below ground or that printed no
+outn level, a second-point log with no device block, a garbled figure or a
+missing device, a reset device on an output, a latch device between the two
+outputs, and a netlist with no MR or latch device.
 
 `make noise-static` runs both static points as transients on the schematic
 at tt and the noise row's conditions, and `make test` runs it. Each transient
