@@ -22,6 +22,8 @@ LOGS = {"offset": "run.log", "noise": "command.log"}
 # written, so that the test leaves no cache in scripts/.
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(script.parent))
+sys.path.insert(0, str(root / "tests"))
+import case_outcome  # noqa: E402
 loader = importlib.util.spec_from_file_location("crossings", script)
 crossings = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(crossings)
@@ -157,19 +159,11 @@ def check(path):
     if expected != ["pass"] and expected != ["fail"]:
         return "no single expect line"
     if expected == ["fail"]:
-        if len(says) != 1:
-            return f"{len(says)} says lines where one was expected"
-        if result.returncode == 0:
-            return "a bad set was accepted"
-        if report.exists() or (folder / "crossings.md.partial").exists():
-            return "a report was written"
-        if result.stderr.strip() != says[0]:
-            return f"refused with '{result.stderr.strip()}' where '{says[0]}' was expected"
-        return ""
-    if says:
-        return "a says line in a case that must pass"
-    if result.returncode != 0:
-        return f"script failed: {result.stderr.strip()}"
+        return case_outcome.refused(result, says, "set",
+                                    report.exists() or (folder / "crossings.md.partial").exists())
+    why = case_outcome.ran(result, says, "script")
+    if why:
+        return why
     printed = result.stdout.splitlines()
     for line in setting(header, "prints"):
         if line not in printed:

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(root / "tests"))
+import case_outcome  # noqa: E402
+
 reader = root / "scripts" / "mc_report.py"
 cases = root / "tests" / "cases" / "mc"
 work = root / "build" / "tests" / "mc"
@@ -85,19 +89,10 @@ def check(name):
     expected = setting(header, "expect")
     says = setting(header, "says")
     if expected[-1] == "fail":
-        if len(says) != 1:
-            return f"{len(says)} says lines where one was expected"
-        if result.returncode == 0:
-            return "a bad run was accepted"
-        if (folder / "report" / "double_tail.md").exists():
-            return "a report was written"
-        if result.stderr.strip() != says[0]:
-            return f"refused with '{result.stderr.strip()}' where '{says[0]}' was expected"
-        return ""
-    if says:
-        return "a says line in a case that must pass"
-    if result.returncode != 0:
-        return f"reader failed: {result.stderr.strip()}"
+        return case_outcome.refused(result, says, "run", (folder / "report" / "double_tail.md").exists())
+    why = case_outcome.ran(result, says, "reader")
+    if why:
+        return why
     printed = dict(line.split(" = ", 1) for line in result.stdout.splitlines())
     for line in expected:
         key, want = line.split("=", 1)
