@@ -75,6 +75,10 @@ DR-19  high      the reset fix, measured by ``make crossings`` at c8c2d4a
 DR-21  medium    the output static check at the second static point in
                  ``make noise-static`` (ratio 0.942 at 33e1333), the fault
                  ``output_source_on_fn``, the noise row at five corners
+DRIVE  medium    open, with no bench for a buffered clock, 2 kOhm inputs or
+                 each output read alone. "double_tail first-cut sizing"
+                 states the benches' drive and how the outputs are read
+                 (Results, and the MR item of Circuit)
 =====  ========  ==============================================================
 
 First review

@@ -3,8 +3,8 @@
 This is a first cut. The finger counts in designs/double_tail.tcl come from
 first-order estimates and a handful of schematic runs, and Hacora's sizing will
 replace them once the tables and the model exist. The cut meets the decision
-time at every corner after extraction, but it misses the common-mode, energy
-and area rows, as listed below.
+time at every corner after extraction and the area row, but it misses the
+common-mode and energy rows, as listed below.
 
 ## Circuit
 
@@ -25,7 +25,14 @@ The cell is a double tail with a complementary first stage.
   schematic runs.
 - Two nfets (MR) with gates fn and fp hold outp and outn low while fn and fp
   are high. As fn and fp fall, MR releases the outputs, and a cross-coupled
-  latch, fed by a pfet tail on clkb, regenerates.
+  latch, fed by a pfet tail on clkb, regenerates. Both outputs rise together
+  as MR releases them, and the losing one can pass vdd/2 before the latch
+  pulls it back. At fs and zero input, the noise bench's noiseless cycle finds
+  both outputs at 0.646 V, above vdd/2, when fn and fp cross vdd/2 (sign-off
+  run at 33e1333, "Noise bench", Figures). The delay in Results is therefore
+  taken from outp - outn past vdd/2, held until the falling edge, and outp and
+  outn must be read as a pair (an SR latch, or both after the decision time),
+  never by a rising edge on each.
 - An inverter inside the cell makes clkb from clk.
 
 All devices are sky130_fd_pr__nfet_01v8_lvt and sky130_fd_pr__pfet_01v8_lvt
@@ -63,22 +70,23 @@ centroid.
 
 **Gate capacitance.** The clock-energy hand check (tests/clock_energy.sh)
 counts oxide and overlap capacitance from the kit's model parameters, which
-gives 56.1 fF for the 18 um of gate on clk, or 3.1 fF per um of width at
-L = 0.35 um. At that rate clkb carries 30 um of gate, about 94 fF, before any
-wiring. With its wiring (45 fF in the tt extraction), clkb is the largest
-switched node in the cell.
+gives 79.3 fF for the gates on clk at bb16fe0, or 3.05 fF per um of width at
+L = 0.35 um. At that rate clkb carries 30 um of gate, about 92 fF, before any
+wiring. With its wiring (27.4 fF in the extraction at bb16fe0), clkb is the
+largest switched node in the cell.
 
 **Energy.** Each switched node costs about C vdd^2 per decision (1.44 fJ per
-fF). We take the gate loads at 3.1 fF per um, drains at about 0.5 fF per um
-(junction and overlap together, an assumption until the tables exist) and the
-wiring from the tt extraction (clk 19 fF, fn 22 fF, qn 18 fF, outp 23 fF).
-The clock network (clk and clkb) then comes to about 320 fJ, the four
-first-stage nodes to about 200 fJ and the output that goes high to about
+fF). For the first cut we took the gate loads at 3.1 fF per um (the hand
+check's figure for that cut's 18 um of gate on clk), drains at about 0.5 fF
+per um (junction and overlap together, an assumption until the tables exist)
+and the wiring from that cut's tt extraction (clk 19 fF, fn 22 fF, qn 18 fF,
+outp 23 fF). The clock network (clk and clkb) then came to about 320 fJ, the
+four first-stage nodes to about 200 fJ and the output that goes high to about
 130 fJ. That is about 650 fJ before the current that the second-stage tail
-draws through MR while fn and fp are still falling. The bench measures 889 fJ
-at tt. The estimate shows why the first cut misses the energy row by more
-than a factor of two. The wide pfet tails, which the slow corners need, load
-clkb, and the 0.35 um minimum length makes every gate heavy.
+draws through MR while fn and fp are still falling. The bench measured 889 fJ
+at tt. The estimate shows why the first cut misses the energy row by more than
+a factor of two. The wide pfet tails, which the slow corners need, load clkb,
+and the 0.35 um minimum length makes every gate heavy.
 
 **Tails and latch.** The tail and latch widths were chosen from schematic
 decision runs at tt, ss, fs and sf and vicm 0.5, 0.7 and 0.9 V, with the
@@ -102,9 +110,23 @@ which the extracted runs below confirm:
 ## Results
 
 Figures from the sign-off run of `make test` at commit bb16fe0, on the
-extracted layout of the compact floor plan (doc/layout.md) with the reset fix,
-1 mV input, 250 MHz, 10 fF per output. The earlier cuts' figures are in the
-second table.
+extracted layout of the compact floor plan ("Floor plan") with the reset fix,
+1 mV input, 250 MHz, 10 fF per output, with clk driven straight onto the pin
+by a pulse with 50 ps edges and each input from 1 Ohm. The earlier cuts'
+figures are in the second table.
+
+The clk pin carries 26 um of gate (the nfet tail, both precharge groups and
+the clock inverter) and 19.5 fF of wiring. The inputs must come from a stiff
+source. Behind 2 kOhm each they take the first stage's kickback, which the
+kickback bench reads as 180 mV at tt and 126 to 206 mV over the five corners
+(sign-off run of `make test` at 1d7227d, the cell of bb16fe0), against
+the 5 mV of the specification's kickback stretch row. Our benches do not run
+the decision or offset rows with a slower clock edge or a resistive source.
+Runs outside them, which we have not repeated, found that a slower clock edge
+lengthens the decision, that behind 2 kOhm the offset sigma over 40 samples
+is above 6 mV at ss and fs, and that with clk also from the kit's
+sky130_fd_sc_hd__clkbuf_16 at 1.2 V the decision at ss takes longer than
+1.6 ns.
 
 | corner | delay at vicm 0.7 V | correct at vicm 0.5 / 0.6 / 0.7 / 0.8 / 0.9 V |
 |---|---|---|
@@ -120,14 +142,14 @@ second table.
 | common_mode | 3 of 25 points miss | 2 of 25 points miss | 2 of 25 points miss | all correct | pending |
 | energy | 889 fJ (tt) | 767 fJ (tt) | 861 fJ (tt) | at most 400 fJ | pending |
 | area | 1520 um2 | 866.5 um2 | 866.5 um2 (14.68 by 57.79 um and implants) | at most 900 um2 | met |
-| offset | 5.34 mV | 4.82 mV | 4.38 mV | at most 6 mV | met |
+| offset | 5.34 mV (tt) | 4.82 mV (tt) | 4.38 mV (tt) | at most 6 mV | met |
 
 The compact floor plan's figures are from the same run at 5983da3.
 
 The input pairs went from six to eight fingers per side with the compact
 floor plan. With six, that floor plan read 6.35 mV over the 40 samples,
 because the draw of samples follows the device order of the extraction
-(doc/layout.md).
+("Floor plan").
 
 The first cut's points that missed were slow, not wrong. Rerunning signoff's
 extracted deck at ss and vicm 0.5 V with vid set to 1, 2, 4 and 8 mV gave
@@ -140,9 +162,10 @@ the sizing has to shorten at the weak-pfet corners.
 `double_tail.wiring_fF` is the sum, over the eleven switched nets (clk, clkb,
 fn, fp, qn, qp, outn, outp, tn, tp, t2), of every capacitor on the net in the
 extracted netlist. It is 208.4 fF on the compact floor plan at 5983da3 and
-214.4 fF with the reset fix at bb16fe0, against 255.7 fF on the first cut. The floor plan's own estimate
-(build/layout/double_tail.wiring, doc/wiring.md) is in the third column and is
-what the model and the sizing read.
+214.4 fF with the reset fix at bb16fe0, against 255.7 fF on the first cut. The
+floor plan's own estimate (build/layout/double_tail.wiring, "Wiring
+capacitance estimate") is in the third column and is what the model and the
+sizing read.
 
 | net | first cut | compact, extracted | compact, estimate | reset fix, extracted | reset fix, estimate |
 |---|---|---|---|---|---|
@@ -194,8 +217,9 @@ less, but the pfet would bring fn and fp to the middle of their row beside
 the clock inverter, and five leave 30% of margin before the new wiring.
 
 Drawn and extracted (bb16fe0), the six fingers read at most 0.117 mV at the hot
-low-supply crossings (make crossings at c8c2d4a, doc/crossings.md) and at most
-0.015 mV at the five corners at 27 C (doc/offset.md). The offset bench was
+low-supply crossings (make crossings at c8c2d4a, "double_tail at the crossings
+of the operating range") and at most 0.015 mV at the five corners at 27 C
+("Offset bench", Results). The offset bench was
 also run once with no mismatch at all 60 crossings of process, temperature,
 supply and vicm on the same cell (`signoff sim signoff/double_tail.toml offset
 --corner tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.14,1.26 --at
